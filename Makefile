@@ -1,0 +1,45 @@
+# Gemsaf build and benches
+
+CORNER ?= typical
+TEMP ?=
+BAND ?= 1MHZ
+CSV ?= run/ac.csv
+CORNERS := typical slow fast
+BANDS := 100KHZ 500KHZ 1MHZ 5MHZ
+band_index = $(if $(filter 100KHZ,$(1)),0,$(if $(filter 500KHZ,$(1)),1,$(if $(filter 1MHZ,$(1)),2,$(if $(filter 5MHZ,$(1)),3,)))))
+corner_temp = $(if $(filter typical,$(1)),27,$(if $(filter slow,$(1)),-40,85))
+run_temp = $(if $(TEMP),$(TEMP),$(call corner_temp,$(CORNER)))
+run_name = $(CORNER)_$(run_temp)C_$(BAND)
+
+.PHONY: all rtl cal noise hd3 f3db test check-args clean
+
+all: rtl
+
+# logic for d_cosim
+rtl: build/rtl/gemsaf_cal.vvp
+
+build/rtl/gemsaf_cal.vvp: rtl/gemsaf_cal.sv rtl/gemsaf_cal_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/gemsaf_cal_cosim.sv rtl/gemsaf_cal.sv
+
+# argument checks, before anything is written
+check-args:
+	@test -n "$(filter $(CORNER),$(CORNERS))" || { echo "error: unknown CORNER '$(CORNER)'; valid: $(CORNERS)" >&2; exit 2; }
+	@test -n "$(filter $(BAND),$(BANDS))" || { echo "error: unknown BAND '$(BAND)'; valid: $(BANDS)" >&2; exit 2; }
+	@echo "$(run_temp)" | grep -Eq '^-?[0-9]+(\.[0-9]+)?$$' || { echo "error: TEMP '$(TEMP)' is not a number in C" >&2; exit 2; }
+
+# whole circuit from power-up, then the named analysis at the code found
+cal noise hd3: check-args rtl
+	@echo "$@: $(CORNER) corner, $(run_temp) C, $(BAND) band"
+	signoff sim signoff/gemsaf.toml $@ --corner $(CORNER) --at temp=$(run_temp) --at band=$(call band_index,$(BAND)) --out build/$@/$(run_name)
+	python3 scripts/keep_run.py $@ build/$@/$(run_name) run/$@/$(run_name)
+
+# cutoff of one saved sweep
+f3db:
+	@python3 scripts/f3db.py $(CSV)
+
+test: rtl
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+"""Calibration bench: power-up, on-chip search, then .ac at the code found"""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import gemsaf_bench as gb
+import spice
+
+
+def main():
+    corner = spice.corner()
+    band = gb.band_from_env(os.environ)
+    folder = corner["dir"]
+    print("cal bench: %s corner, %s band, %g C" % (corner["corner"], gb.BANDS[band][0], corner["temp"]), flush=True)
+
+    # run the search from power-up
+    found = gb.calibrate(corner, band, folder)
+
+    # sweep the filter at the code found
+    spice.run(gb.static_deck(corner, band, found["code"], found["half"], gb.AC_INPUTS, gb.AC_ANALYSIS),
+              folder, "ac_calibrated")
+    calibrated = gb.ac_figures(folder, band)
+    os.replace(Path(folder, "ac.txt"), Path(folder, "ac_calibrated.txt"))
+
+    # sweep the filter at the start code
+    spice.run(gb.static_deck(corner, band, 32, 0, gb.AC_INPUTS, gb.AC_ANALYSIS), folder, "ac_start")
+    start = gb.ac_figures(folder, band)
+
+    print("code = %d" % found["code"])
+    print("cycles = %d" % found["cycles"])
+    print("tail_vds_min_v = %.4f" % found["tail_vds_min_v"])
+    print("fc_hz = %.6g" % calibrated["fc_hz"])
+    print("error_pct = %.3f" % calibrated["error_pct"])
+    print("peaking_db = %.3f" % calibrated["peaking_db"])
+    print("atten_5mhz_db = %.2f" % calibrated["atten_5mhz_db"])
+    print("precal_error_pct = %.2f" % start["error_pct"])
+
+
+if __name__ == "__main__":
+    gb.run_bench("cal", main)

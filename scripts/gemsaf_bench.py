@@ -1,0 +1,212 @@
+"""Whole-circuit decks for the command benches"""
+import math
+from pathlib import Path
+
+import numpy as np
+
+import spice
+
+ROOT = spice.ROOT
+CLOCK_HZ = 16e6
+CLOCK_NS = 1e9 / CLOCK_HZ
+BANDS = {0: ("100KHZ", 100e3), 1: ("500KHZ", 500e3), 2: ("1MHZ", 1e6), 3: ("5MHZ", 5e6)}
+CYCLES_TO_DONE = {0: 2482, 1: 498, 2: 250, 3: 100}
+PARENTS = ["circuits/input_select.sp", "circuits/wire_loads.sp", "circuits/gemsaf_analog.sp"]
+LOAD_PF = 0.50
+RESET_RELEASE_US = 3.0
+LOGIC_OUTPUTS = (["code%d" % b for b in range(5, -1, -1)] + ["half"]
+                 + ["band_sel%d" % b for b in range(3, -1, -1)]
+                 + ["trim%d" % b for b in range(5, -1, -1)] + ["zero", "cal", "step", "comp_en"])
+
+
+def band_from_env(environ):
+    """Band index from SIGNOFF_BAND, the 1 MHz band when unset."""
+    text = environ.get("SIGNOFF_BAND", "2")
+    try:
+        band = int(float(text))
+    except ValueError as error:
+        raise spice.SimulationError("SIGNOFF_BAND %r is not one of 0, 1, 2, 3" % text) from error
+    if band not in BANDS:
+        raise spice.SimulationError("SIGNOFF_BAND %r is not one of 0, 1, 2, 3" % text)
+    return band
+
+
+def header(corner, load_pf=LOAD_PF):
+    """Kit, corner, cells and the levels above the leaf cells."""
+    lines = ["* Gemsaf whole circuit at %s" % corner["corner"],
+             ".include %s" % corner["header"],
+             ".include %s" % corner["netlist"]]
+    lines += [".include %s" % (ROOT / parent) for parent in PARENTS]
+    lines += [".param vdd=%g vlogic=%g load=%gp" % (corner["vdd"], corner["vlogic"], load_pf),
+              ".option method=gear reltol=1e-4 noopiter"]
+    return "\n".join(lines) + "\n"
+
+
+def pins(band, supply_ramp):
+    """Supplies, reference current, band pins, filter input pins and loads."""
+    vdd = "pwl(0 0 1u {vdd})" if supply_ramp else "{vdd}"
+    vlogic = "pwl(0 0 1u {vlogic})" if supply_ramp else "{vlogic}"
+    iref = "pwl(0 0 1u 1u)" if supply_ramp else "1u"
+    bit = lambda value: "{vlogic}" if value else "0"
+    return f"""
+* supplies and reference
+Vdd vdd 0 {vdd}
+Vlogic vlogic 0 {vlogic}
+Vref_supply ref_supply 0 {vdd}
+Iref ref_supply iref {iref}
+
+* band pins through 1 kOhm
+Vband1 band1_src 0 {bit(band & 2)}
+Vband0 band0_src 0 {bit(band & 1)}
+Rband1 band1_src band1 1k
+Rband0 band0_src band0 1k
+
+* output loads
+Cloadp outp 0 {{load}}
+Cloadn outn 0 {{load}}
+"""
+
+
+def analog(comp_node="comp"):
+    outputs = " ".join(LOGIC_OUTPUTS)
+    return f"""
+* IP analog part
+Xip inp_pin inn_pin outp outn iref {outputs} {comp_node} vlogic vdd 0 gemsaf_analog
+"""
+
+
+def calibration_deck(corner, band, stop_us, load_pf=LOAD_PF, inputs=None, supply_record=False):
+    """Supply ramp, reset release and the on-chip search with the logic in d_cosim."""
+    release = RESET_RELEASE_US
+    inputs = inputs or """
+* filter input pins at the rated common mode through 1 kOhm
+Vinp inp_src 0 pwl(0 0 1u {0.9*vdd})
+Vinn inn_src 0 pwl(0 0 1u {0.9*vdd})
+Rinp inp_src inp_pin 1k
+Rinn inn_src inn_pin 1k
+"""
+    outputs = " ".join(LOGIC_OUTPUTS)
+    half_period = CLOCK_NS / 2
+    supply_save = "i(Vdd)" if supply_record else ""
+    supply_write = "wrdata supply.txt i(Vdd)" if supply_record else ""
+    return header(corner, load_pf) + pins(band, True) + inputs + f"""
+* 16 MHz clock with 1 ns edges, reset released between edges
+Vclk clk_src 0 pulse(0 {{vlogic}} 0 1n 1n {half_period - 1:g}n {CLOCK_NS:g}n)
+Rclk clk_src clk 1k
+Vrst rst_src 0 pwl(0 0 {release:g}u 0 {release + 0.001:g}u {{vlogic}})
+Rrst rst_src rst_n 1k
+
+* logic in d_cosim, buffered by kit cells
+.include {ROOT / 'benches/include/logic.sp'}
+Xlogic clk rst_n band1 band0 comp {outputs} done vlogic 0 logic
+""" + analog() + f"""
+.control
+save v(clk) v(rst_n) v(done) v(outp) v(outn) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) {supply_save}
+tran 2n {stop_us:g}u
+wrdata calibration.txt v(clk) v(rst_n) v(done) v(outp) v(outn) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half)
+{supply_write}
+.endc
+.end
+"""
+
+
+def read_calibration(folder, vlogic):
+    """Code, cycles to done and the lowest tail VDS from the calibration transient."""
+    path = Path(folder, "calibration.txt")
+    if not path.exists():
+        raise spice.SimulationError("no calibration record in %s" % folder)
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 24 or len(data) < 100:
+        raise spice.SimulationError("calibration record %s is garbled" % path)
+    time = data[:, 0]
+    clk, rst, done, outp, outn = (data[:, 2 * k + 1] for k in range(5))
+    bits = [data[:, 2 * k + 1] for k in range(5, 12)]
+    threshold = vlogic / 2
+    released = np.nonzero(rst > threshold)[0]
+    if not len(released):
+        raise spice.SimulationError("reset was never released")
+    t_release = time[released[0]]
+    finished = np.nonzero((done > threshold) & (time > t_release))[0]
+    if not len(finished):
+        raise spice.SimulationError("DONE never rose")
+    t_done = time[finished[0]]
+    rising = np.nonzero((clk[:-1] < threshold) & (clk[1:] >= threshold))[0] + 1
+    edges = time[rising]
+    cycles = int(np.count_nonzero((edges > t_release) & (edges <= t_done)))
+    last = -1
+    code = sum((1 << (5 - k)) for k in range(6) if bits[k][last] > threshold)
+    half = int(bits[6][last] > threshold)
+    window = (time >= t_release) & (time <= t_done)
+    tail_vds = float(min(outp[window].min(), outn[window].min()))
+    return {"code": code, "half": half, "cycles": cycles, "t_done": t_done, "tail_vds_min_v": tail_vds}
+
+
+def static_logic(code, half, band, cal=0, zero=0, step=0, comp_en=0, trim=32):
+    """Logic outputs held at one state, each through a kit buffer as in the calibration run."""
+    levels = {}
+    for bit in range(6):
+        levels["code%d" % bit] = (code >> bit) & 1
+        levels["trim%d" % bit] = (trim >> bit) & 1
+    for bit in range(4):
+        levels["band_sel%d" % bit] = int(bit == band)
+    levels.update(half=half, zero=zero, cal=cal, step=step, comp_en=comp_en)
+    lines = ["* logic outputs held, through kit buffers"]
+    for name in LOGIC_OUTPUTS:
+        lines.append("V%s %s_held 0 %s" % (name, name, "{vlogic}" if levels[name] else "0"))
+        lines.append("Xbuf_%s %s %s_held vlogic 0 sg13g2_buf_2" % (name, name, name))
+    return "\n".join(lines) + "\n"
+
+
+def static_deck(corner, band, code, half, inputs, analysis, load_pf=LOAD_PF):
+    """The IP at a fixed code, with the given input sources and analysis."""
+    return (header(corner, load_pf) + pins(band, False) + inputs + static_logic(code, half, band)
+            + analog("comp_idle") + analysis + "\n.end\n")
+
+
+AC_INPUTS = """
+* differential AC input through 1 kOhm per pin
+Vinp inp_src 0 dc {0.9*vdd} ac 0.5
+Vinn inn_src 0 dc {0.9*vdd} ac 0.5 180
+Rinp inp_src inp_pin 1k
+Rinn inn_src inn_pin 1k
+"""
+
+AC_ANALYSIS = """
+.control
+op
+echo "op_outp = $&v(outp)"
+ac dec 40 10k 50meg
+let gain = mag(v(outp) - v(outn))
+wrdata ac.txt gain
+.endc
+"""
+
+
+def ac_figures(folder, band):
+    """Cutoff, its error, peaking and 5 MHz attenuation from the .ac sweep."""
+    import measure
+    freq, mag = measure.load_ac(Path(folder, "ac.txt"))
+    fc = measure.f3db(freq, mag)
+    target = BANDS[band][1]
+    return {"fc_hz": fc, "error_pct": measure.cutoff_error_pct(fc, target),
+            "peaking_db": measure.peaking_db(freq, mag), "atten_5mhz_db": measure.atten_db(freq, mag, at=5e6)}
+
+
+def calibrate(corner, band, folder, load_pf=LOAD_PF, after_us=1.0, supply_record=False):
+    """Run the search from power-up and return what it found."""
+    stop_us = RESET_RELEASE_US + CYCLES_TO_DONE[band] * CLOCK_NS / 1000 + after_us
+    spice.run(calibration_deck(corner, band, stop_us, load_pf, supply_record=supply_record), folder, "calibration")
+    found = read_calibration(folder, corner["vlogic"])
+    print("calibration: code %d, half %d, done after %d cycles" % (found["code"], found["half"], found["cycles"]),
+          flush=True)
+    return found
+
+
+def run_bench(name, body):
+    """Run a bench's main function and turn its failures into a non-zero exit."""
+    import sys
+    try:
+        body()
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print("%s bench failed: %s" % (name, error), file=sys.stderr)
+        sys.exit(1)

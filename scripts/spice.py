@@ -1,0 +1,80 @@
+"""ngspice runs for the command benches"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+RUN_LIMIT_S = 1500
+ERROR_WORDS = ("simulation(s) aborted", "Error:", "error:", "Timestep too small", "singular matrix")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """Return the corner that signoff handed to this command."""
+    names = ["CORNER", "VDD", "TEMP", "HEADER", "NETLIST", "DIR"]
+    missing = [n for n in names if not os.environ.get("SIGNOFF_" + n)]
+    if missing:
+        raise SimulationError("not started by signoff: SIGNOFF_%s unset" % ", SIGNOFF_".join(missing))
+    values = {n.lower(): os.environ["SIGNOFF_" + n] for n in names}
+    values["vdd"] = float(values["vdd"])
+    values["temp"] = float(values["temp"])
+    values["vlogic"] = float(os.environ.get("SIGNOFF_VLOGIC", "1.2"))
+    values["dir"] = Path(values["dir"])
+    return values
+
+
+def write_spiceinit(folder):
+    """Load the kit's compact models and keep each run on one thread."""
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += ["osdi %s" % (osdi / name) for name in KIT_OSDI]
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck_text, folder, name):
+    """Write a deck, run ngspice in batch mode, and return its output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / (name + ".sp")
+    deck.write_text(deck_text)
+    log = folder / (name + ".log")
+    print("running %s in %s" % (deck.name, folder), flush=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=RUN_LIMIT_S)
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError("%s ran past %d s" % (deck.name, RUN_LIMIT_S)) from error
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        raise SimulationError("%s: ngspice exited %d, see %s" % (deck.name, result.returncode, log))
+    for word in ERROR_WORDS:
+        if word in output:
+            raise SimulationError("%s: '%s' in %s" % (deck.name, word, log))
+    return output
+
+
+def values(output, names):
+    """Read 'name = number' lines; every name asked for must be there once."""
+    found = {}
+    for line in output.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise SimulationError("%s printed twice" % match.group(1))
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise SimulationError("%s is not a number: %s" % (match.group(1), match.group(2))) from error
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise SimulationError("missing from the output: " + ", ".join(missing))
+    return found
