@@ -19,8 +19,9 @@ all: rtl
 rtl: build/rtl/gemsaf_cal.vvp
 
 build/rtl/gemsaf_cal.vvp: rtl/gemsaf_cal.sv rtl/gemsaf_cal_cosim.sv
+	@echo "rtl: compiling $@"
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ rtl/gemsaf_cal_cosim.sv rtl/gemsaf_cal.sv
+	iverilog -g2012 -Wall -s gemsaf_cal_cosim -o $@ rtl/gemsaf_cal.sv rtl/gemsaf_cal_cosim.sv
 
 # argument checks, before anything is written
 check-args:

@@ -13,7 +13,7 @@ BANDS = {0: ("100KHZ", 100e3), 1: ("500KHZ", 500e3), 2: ("1MHZ", 1e6), 3: ("5MHZ
 CYCLES_TO_DONE = {0: 2482, 1: 498, 2: 250, 3: 100}
 PARENTS = ["circuits/input_select.sp", "circuits/wire_loads.sp", "circuits/gemsaf_analog.sp"]
 LOAD_PF = 0.50
-RESET_RELEASE_US = 3.0
+RESET_RELEASE_US = 3.03125
 LOGIC_OUTPUTS = (["code%d" % b for b in range(5, -1, -1)] + ["half"]
                  + ["band_sel%d" % b for b in range(3, -1, -1)]
                  + ["trim%d" % b for b in range(5, -1, -1)] + ["zero", "cal", "step", "comp_en"])
@@ -97,7 +97,7 @@ Vrst rst_src 0 pwl(0 0 {release:g}u 0 {release + 0.001:g}u {{vlogic}})
 Rrst rst_src rst_n 1k
 
 * logic in d_cosim, buffered by kit cells
-.include {ROOT / 'benches/include/logic.sp'}
+.include logic.sp
 Xlogic clk rst_n band1 band0 comp {outputs} done vlogic 0 logic
 """ + analog() + f"""
 .control
@@ -108,6 +108,24 @@ wrdata calibration.txt v(clk) v(rst_n) v(done) v(outp) v(outn) v(code5) v(code4)
 .endc
 .end
 """
+
+
+def place_logic(folder):
+    """Copy the logic harness into a run folder, with the compiled logic linked beside it.
+
+    ngspice may lower the case of a d_cosim path, so the harness names a link in the run folder.
+    """
+    compiled = ROOT / "build/rtl/gemsaf_cal.vvp"
+    if not compiled.exists():
+        raise spice.SimulationError("%s is missing: run make rtl" % compiled)
+    link = Path(folder, "cosim_logic.vvp")
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(compiled)
+    harness = (ROOT / "benches/include/logic.sp").read_text()
+    if "$ROOT/build/rtl/gemsaf_cal.vvp" not in harness:
+        raise spice.SimulationError("the logic harness no longer names $ROOT/build/rtl/gemsaf_cal.vvp")
+    Path(folder, "logic.sp").write_text(harness.replace("$ROOT/build/rtl/gemsaf_cal.vvp", "./cosim_logic.vvp"))
 
 
 def read_calibration(folder, vlogic):
@@ -195,6 +213,8 @@ def ac_figures(folder, band):
 def calibrate(corner, band, folder, load_pf=LOAD_PF, after_us=1.0, supply_record=False):
     """Run the search from power-up and return what it found."""
     stop_us = RESET_RELEASE_US + CYCLES_TO_DONE[band] * CLOCK_NS / 1000 + after_us
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    place_logic(folder)
     spice.run(calibration_deck(corner, band, stop_us, load_pf, supply_record=supply_record), folder, "calibration")
     found = read_calibration(folder, corner["vlogic"])
     print("calibration: code %d, half %d, done after %d cycles" % (found["code"], found["half"], found["cycles"]),

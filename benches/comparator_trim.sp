@@ -1,0 +1,98 @@
+Comparator offset trim
+
+* Supplies and reference
+vsupply vdd 0 {vdd}
+vlogic_supply vlogic 0 {vlogic}
+iref vdd nref 1u
+xref nref nref 0 0 sg13_hv_nmos w=2u l=2u ng=1
+
+* Both filter outputs on one tap, split by the bisection
+vcmp srcp 0 dc 1.3
+vcmn srcn 0 dc 1.3
+rsrcp srcp inp 80k
+rsrcn srcn inn 80k
+cfiltp inp 0 1p
+cfiltn inn 0 1p
+
+* Enable and trim bits
+ven en 0 {vdd}
+vtrim5 trim5 0 0
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+* Comparator, level_down and one logic input
+xcomp inp inn out en trim5 trim4 trim3 trim2 trim1 trim0 nref vdd 0 comparator
+xdown out ylogic vlogic vdd 0 level_down
+xload yload ylogic vlogic 0 sg13g2_buf_2
+
+.control
+set num_threads=1
+save ylogic vlogic vdd
+set cm = 1.3
+op
+let supply = v(vdd)
+set supply = $&supply
+
+* Threshold of every code by bisection of the differential input
+set code = 0
+set previous = 0
+set step_max = 0
+set step_min = 1
+repeat 64
+  let bits = $code
+  foreach bit 0 1 2 3 4 5
+    let level = $supply*(bits - 2*floor(bits/2))
+    alter vtrim$bit dc = $&level
+    let bits = floor(bits/2)
+  end
+  set lo = -0.04
+  set hi = 0.04
+  repeat 24
+    let mid = ($lo + $hi)/2
+    set mid = $&mid
+    let vp = $cm + $mid/2
+    let vn = $cm - $mid/2
+    alter vcmp dc = $&vp
+    alter vcmn dc = $&vn
+    op
+    let high = v(ylogic) gt v(vlogic)/2
+    if high
+      set hi = $mid
+    else
+      set lo = $mid
+    end
+  end
+  let threshold = 500*($lo + $hi)
+  set threshold = $&threshold
+  echo "code $code threshold $threshold mV"
+  if $code = 0
+    set vth0 = $threshold
+  else
+    let step = $threshold - $previous
+    if step gt $step_max
+      set step_max = $&step
+    end
+    if step lt $step_min
+      set step_min = $&step
+    end
+  end
+  if $code = 32
+    set vth32 = $threshold
+  end
+  set previous = $threshold
+  let next = $code + 1
+  set code = $&next
+end
+
+let range = $previous - $vth0
+echo vth_code0_mv = $vth0
+echo vth_code32_mv = $vth32
+echo vth_code63_mv = $previous
+echo trim_range_mv = $&range
+echo trim_step_max_mv = $step_max
+echo trim_step_min_mv = $step_min
+.endc
+.end

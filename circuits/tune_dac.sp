@@ -1,0 +1,81 @@
+* Tuning current DAC
+
+.subckt tune_dac code5 code4 code3 code2 code1 code0 half band_sel3 band_sel2 band_sel1 band_sel0
++ nref ncas nbias vdd vss
+
+* local unit reference
+xcopy copy nref vss vss sg13_hv_nmos w=2u l=2u ng=1 ; same as the bias diode, 1 uA
+xcopycas pref ncas copy vss sg13_hv_nmos w=2u l=2u ng=1 ; holds xcopy at the VDS of the bias diode
+xpref pref pref vdd vdd sg13_hv_pmos w=8u l=4u ng=2 ; two PMOS fingers for 1 uA
+xploc unit pref vdd vdd sg13_hv_pmos w=4u l=4u ng=1 ; one finger, 0.5 uA into the unit diode
+xunit unit unit vss vss sg13_hv_nmos w=16u l=8u ng=16 ; 16 units, so a unit carries 31 nA
+
+* base of 56 units
+xbase base unit vss vss sg13_hv_nmos w=56u l=8u ng=56 ; 1u by 8u units, long for matching
+xbasecas sum ncas base vss sg13_hv_nmos w=56u l=1u ng=56 ; cascode, one finger per unit
+
+* binary cells
+* Each cell steers its current between the output and a dump diode at a similar voltage,
+* so its cascode source never moves and no charge kicks the unit gate line.
+xcell0 cell0 unit vss vss sg13_hv_nmos w=1u l=8u ng=1 ; 1 unit
+xcas0 top0 ncas cell0 vss sg13_hv_nmos w=1u l=1u ng=1 ; cascode, one finger per unit
+xsw0 sum code0 top0 vss sg13_hv_nmos w=1u l=0.45u ng=1 ; small, drop hidden by the cascode
+xdump0 dump code0 top0 vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; small, drop hidden by the cascode
+
+xcell1 cell1 unit vss vss sg13_hv_nmos w=2u l=8u ng=2 ; 2 units
+xcas1 top1 ncas cell1 vss sg13_hv_nmos w=2u l=1u ng=2 ; cascode
+xsw1 sum code1 top1 vss sg13_hv_nmos w=1u l=0.45u ng=1 ; to the output
+xdump1 dump code1 top1 vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; to the dump diode
+
+xcell2 cell2 unit vss vss sg13_hv_nmos w=4u l=8u ng=4 ; 4 units
+xcas2 top2 ncas cell2 vss sg13_hv_nmos w=4u l=1u ng=4 ; cascode
+xsw2 sum code2 top2 vss sg13_hv_nmos w=1u l=0.45u ng=1 ; to the output
+xdump2 dump code2 top2 vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; to the dump diode
+
+xcell3 cell3 unit vss vss sg13_hv_nmos w=8u l=8u ng=8 ; 8 units
+xcas3 top3 ncas cell3 vss sg13_hv_nmos w=8u l=1u ng=8 ; cascode
+xsw3 sum code3 top3 vss sg13_hv_nmos w=1u l=0.45u ng=1 ; to the output
+xdump3 dump code3 top3 vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; to the dump diode
+
+xcell4 cell4 unit vss vss sg13_hv_nmos w=16u l=8u ng=16 ; 16 units
+xcas4 top4 ncas cell4 vss sg13_hv_nmos w=16u l=1u ng=16 ; cascode
+xsw4 sum code4 top4 vss sg13_hv_nmos w=1u l=0.45u ng=1 ; to the output
+xdump4 dump code4 top4 vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; to the dump diode
+
+xcell5 cell5 unit vss vss sg13_hv_nmos w=32u l=8u ng=32 ; 32 units
+xcas5 top5 ncas cell5 vss sg13_hv_nmos w=32u l=1u ng=32 ; cascode
+xsw5 sum code5 top5 vss sg13_hv_nmos w=1u l=0.45u ng=1 ; to the output
+xdump5 dump code5 top5 vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; to the dump diode
+
+* half cell
+xcellh cellh unit vss vss sg13_hv_nmos w=1u l=16u ng=1 ; unit width at twice the length
+xcash toph ncas cellh vss sg13_hv_nmos w=1u l=1u ng=1 ; cascode
+xswh sum half toph vss sg13_hv_nmos w=1u l=0.45u ng=1 ; to the output
+xdumph dump half toph vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; to the dump diode
+
+* summing and dump diodes
+xsum sum sum vdd vdd sg13_hv_pmos w=24u l=2u ng=12 ; 12 fingers, 0.3 uA each at top code, short for a fast sum node
+xdump dump dump vdd vdd sg13_hv_pmos w=24u l=2u ng=12 ; same as xsum, so a cell's top node barely moves
+
+* band legs, widths trimmed to the mid-code tail current of each band at the typical corner
+xleg0 leg0 sum vdd vdd sg13_hv_pmos w=2u l=2u ng=1 ; 100 kHz, 0.083 of xsum
+xband0 leg0 band_sel0 nbias vss sg13_hv_nmos w=1u l=0.45u ng=1 ; band switch
+xleg1 leg1 sum vdd vdd sg13_hv_pmos w=10.72u l=2u ng=5 ; 500 kHz, 0.447 of xsum
+xband1 leg1 band_sel1 nbias vss sg13_hv_nmos w=1u l=0.45u ng=1 ; band switch
+xleg2 leg2 sum vdd vdd sg13_hv_pmos w=23.4u l=2u ng=12 ; 1 MHz, 0.975 of xsum
+xband2 leg2 band_sel2 nbias vss sg13_hv_nmos w=1u l=0.45u ng=1 ; band switch
+xleg3 leg3 sum vdd vdd sg13_hv_pmos w=20u l=2u ng=10 ; 5 MHz, 0.833 of xsum
+xband3 leg3 band_sel3 nbias vss sg13_hv_nmos w=1u l=0.45u ng=1 ; band switch
+
+* tail mirror diode
+* One finger of the tail device serves the 5 MHz band and ten fingers the lower bands,
+* so the PMOS legs span a ratio of 12 rather than 100. The nine extra fingers are switched
+* at the gate, which carries no current and takes their gates off nbias in the 5 MHz band.
+xdiode nbias nbias vss vss sg13_hv_nmos w=5u l=5u ng=1 ; one finger of the tail device
+xdiodelow nbias low vss vss sg13_hv_nmos w=45u l=5u ng=9 ; nine more fingers for the lower bands
+xlow0 nbias band_sel0 low vss sg13_hv_nmos w=1u l=0.45u ng=1 ; gate switch
+xlow1 nbias band_sel1 low vss sg13_hv_nmos w=1u l=0.45u ng=1 ; gate switch
+xlow2 nbias band_sel2 low vss sg13_hv_nmos w=1u l=0.45u ng=1 ; gate switch
+xlowoff low band_sel3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; holds the extra fingers off
+
+.ends tune_dac
