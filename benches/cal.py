@@ -11,20 +11,22 @@ import spice
 def main():
     corner = spice.corner()
     band = gb.band_from_env(os.environ)
+    load_pf = gb.load_from_env(os.environ)
     folder = corner["dir"]
-    print("cal bench: %s corner, %s band, %g C" % (corner["corner"], gb.BANDS[band][0], corner["temp"]), flush=True)
+    print("cal bench: %s corner, %s band, %g C, %g pF load" % (corner["corner"], gb.BANDS[band][0],
+                                                            corner["temp"], load_pf), flush=True)
 
     # run the search from power-up
-    found = gb.calibrate(corner, band, folder)
+    found = gb.calibrate(corner, band, folder, load_pf)
 
     # sweep the filter at the code found
-    spice.run(gb.static_deck(corner, band, found["code"], found["half"], gb.AC_INPUTS, gb.AC_ANALYSIS),
+    spice.run(gb.static_deck(corner, band, found["code"], found["half"], gb.AC_INPUTS, gb.AC_ANALYSIS, load_pf),
               folder, "ac_calibrated")
     calibrated = gb.ac_figures(folder, band)
     os.replace(Path(folder, "ac.txt"), Path(folder, "ac_calibrated.txt"))
 
     # sweep the filter at the start code
-    spice.run(gb.static_deck(corner, band, 32, 0, gb.AC_INPUTS, gb.AC_ANALYSIS), folder, "ac_start")
+    spice.run(gb.static_deck(corner, band, 32, 0, gb.AC_INPUTS, gb.AC_ANALYSIS, load_pf), folder, "ac_start")
     start = gb.ac_figures(folder, band)
 
     print("code = %d" % found["code"])

@@ -8,12 +8,14 @@ vlogic_supply vlogic 0 {vlogic}
 iref vdd nref 1u
 xref nref nref 0 0 sg13_hv_nmos w=2u l=2u ng=1
 
-* Differential ramp about the common mode, slope in V/s
-vslope slope 0 dc 1e5
+* Common mode, differential offset and ramp, slope in V/s
 vcmp cmp 0 dc 1.3
 vcmn cmn 0 dc 1.3
-brampp srcp cmp v = v(slope)*(time - 20n)*u(time - 20n)/2
-brampn srcn cmn v = -v(slope)*(time - 20n)*u(time - 20n)/2
+voffp offp cmp dc 0
+voffn offn cmn dc 0
+vslope slope 0 dc 1e5
+brampp srcp offp v = v(slope)*(time - 20n)*u(time - 20n)/2
+brampn srcn offn v = -v(slope)*(time - 20n)*u(time - 20n)/2
 
 * Filter outputs: 80 kOhm source and 1 pF per side
 rsrcp srcp inp 80k
@@ -45,16 +47,18 @@ set tpre = 300e-9
 
 foreach cm 1.3 0.37 2.0
   echo "common mode $cm V: static threshold by bisection"
+  alter vcmp dc = $cm
+  alter vcmn dc = $cm
   alter vslope dc = 0
   set lo = -0.05
   set hi = 0.05
   repeat 26
     let mid = ($lo + $hi)/2
     set mid = $&mid
-    let vp = $cm + $mid/2
-    let vn = $cm - $mid/2
-    alter vcmp dc = $&vp
-    alter vcmn dc = $&vn
+    let vp = $mid/2
+    let vn = -$mid/2
+    alter voffp dc = $&vp
+    alter voffn dc = $&vn
     op
     let high = v(ylogic) gt v(vlogic)/2
     if high
@@ -72,10 +76,10 @@ foreach cm 1.3 0.37 2.0
   foreach slope 1e5 5e5
     echo "ramp $slope V/s"
     let start = $vth - $slope*$tpre
-    let vp = $cm + start/2
-    let vn = $cm - start/2
-    alter vcmp dc = $&vp
-    alter vcmn dc = $&vn
+    let vp = start/2
+    let vn = -start/2
+    alter voffp dc = $&vp
+    alter voffn dc = $&vn
     alter vslope dc = $slope
     tran 50p 480n 0 100p
     let vdiff = v(inp) - v(inn)
@@ -115,6 +119,10 @@ end
 echo "powered down"
 alter ven dc = 0
 alter vslope dc = 0
+alter vcmp dc = 1.3
+alter vcmn dc = 1.3
+alter voffp dc = 0
+alter voffn dc = 0
 tran 1n 400n
 meas tran idd avg i(vmeas) from=100n to=400n > /dev/null
 let idd_off = 1e9*idd

@@ -7,8 +7,9 @@ iref vdd nref 1u
 xref nref nref 0 0 sg13_hv_nmos w=2u l=2u ng=1
 
 * Both filter outputs on one tap, split by the bisection
-vcmp srcp 0 dc 1.3
-vcmn srcn 0 dc 1.3
+vcm cm 0 dc 1.3
+voffp srcp cm dc 0
+voffn srcn cm dc 0
 rsrcp srcp inp 80k
 rsrcn srcn inn 80k
 cfiltp inp 0 1p
@@ -31,7 +32,6 @@ xload yload ylogic vlogic 0 sg13g2_buf_2
 .control
 set num_threads=1
 save ylogic vlogic vdd
-set cm = 1.3
 op
 let supply = v(vdd)
 set supply = $&supply
@@ -53,10 +53,10 @@ repeat 64
   repeat 24
     let mid = ($lo + $hi)/2
     set mid = $&mid
-    let vp = $cm + $mid/2
-    let vn = $cm - $mid/2
-    alter vcmp dc = $&vp
-    alter vcmn dc = $&vn
+    let vp = $mid/2
+    let vn = -$mid/2
+    alter voffp dc = $&vp
+    alter voffn dc = $&vn
     op
     let high = v(ylogic) gt v(vlogic)/2
     if high

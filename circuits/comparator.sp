@@ -29,11 +29,12 @@ xx_off x en vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
 
 * Common-source stage
 xcs y x vdd vdd sg13_hv_pmos w=6u l=0.45u ng=3
-xcsl_m ysw nload vss vss sg13_hv_nmos w=6u l=1u ng=3
+xcsl_m ysw nload vss vss sg13_hv_nmos w=6u l=2u ng=3
 xcsl_s y en ysw vss sg13_hv_nmos w=4u l=0.45u ng=1
 xcsl_r y vt vss rppd w=0.5u l=48u
-xcsl_ref nload mir vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
-xcsl_d nload nload vss vss sg13_hv_nmos w=2u l=1u ng=1
+xcsl_ref nstack mir vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+xcsl_c nstack nstack nload vss sg13_hv_nmos w=2u l=1u ng=1
+xcsl_d nload nload vss vss sg13_hv_nmos w=2u l=2u ng=1
 xy_off y en vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1
 
 * Inverter trip replica
@@ -42,8 +43,8 @@ xrepp vt vt vdd vdd sg13_hv_pmos w=1.5u l=0.45u ng=1
 xrep_s repsw en vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 
 * Output inverter
-xinvn out y vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-xinvp out y vdd vdd sg13_hv_pmos w=3u l=0.45u ng=1
+xinvn out y vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xinvp out y vdd vdd sg13_hv_pmos w=1.5u l=0.45u ng=1
 
 * Offset trim DAC
 xdac_ref dcas pbias vdd vdd sg13_hv_pmos w=2u l=1u ng=1

@@ -6,49 +6,49 @@
 * local unit reference
 xcopy copy nref vss vss sg13_hv_nmos w=2u l=2u ng=1 ; same as the bias diode, 1 uA
 xcopycas pref ncas copy vss sg13_hv_nmos w=2u l=2u ng=1 ; holds xcopy at the VDS of the bias diode
-xpref pref pref vdd vdd sg13_hv_pmos w=8u l=4u ng=2 ; two PMOS fingers for 1 uA
-xploc unit pref vdd vdd sg13_hv_pmos w=4u l=4u ng=1 ; one finger, 0.5 uA into the unit diode
-xunit unit unit vss vss sg13_hv_nmos w=16u l=8u ng=16 ; 16 units, so a unit carries 31 nA
+xpref pref pref vdd vdd sg13_hv_pmos w=16u l=8u ng=2 ; two fingers, large for matching
+xploc unit pref vdd vdd sg13_hv_pmos w=8u l=8u ng=1 ; one finger, half the current into the unit diode
+xunit unit unit vss vss sg13_hv_nmos w=16u l=16u ng=16 ; 16 units, so a unit carries 31 nA
 
 * base of 56 units
-xbase base unit vss vss sg13_hv_nmos w=56u l=8u ng=56 ; 1u by 8u units, long for matching
+xbase base unit vss vss sg13_hv_nmos w=56u l=16u ng=56 ; 1u by 16u units, long for matching
 xbasecas sum ncas base vss sg13_hv_nmos w=56u l=1u ng=56 ; cascode, one finger per unit
 
 * binary cells
 * Each cell steers its current between the output and a dump diode at a similar voltage,
 * so its cascode source never moves and no charge kicks the unit gate line.
-xcell0 cell0 unit vss vss sg13_hv_nmos w=1u l=8u ng=1 ; 1 unit
+xcell0 cell0 unit vss vss sg13_hv_nmos w=1u l=16u ng=1 ; 1 unit
 xcas0 top0 ncas cell0 vss sg13_hv_nmos w=1u l=1u ng=1 ; cascode, one finger per unit
 xsw0 sum code0 top0 vss sg13_hv_nmos w=1u l=0.45u ng=1 ; small, drop hidden by the cascode
 xdump0 dump code0 top0 vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; small, drop hidden by the cascode
 
-xcell1 cell1 unit vss vss sg13_hv_nmos w=2u l=8u ng=2 ; 2 units
+xcell1 cell1 unit vss vss sg13_hv_nmos w=2u l=16u ng=2 ; 2 units
 xcas1 top1 ncas cell1 vss sg13_hv_nmos w=2u l=1u ng=2 ; cascode
 xsw1 sum code1 top1 vss sg13_hv_nmos w=1u l=0.45u ng=1 ; to the output
 xdump1 dump code1 top1 vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; to the dump diode
 
-xcell2 cell2 unit vss vss sg13_hv_nmos w=4u l=8u ng=4 ; 4 units
+xcell2 cell2 unit vss vss sg13_hv_nmos w=4u l=16u ng=4 ; 4 units
 xcas2 top2 ncas cell2 vss sg13_hv_nmos w=4u l=1u ng=4 ; cascode
 xsw2 sum code2 top2 vss sg13_hv_nmos w=1u l=0.45u ng=1 ; to the output
 xdump2 dump code2 top2 vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; to the dump diode
 
-xcell3 cell3 unit vss vss sg13_hv_nmos w=8u l=8u ng=8 ; 8 units
+xcell3 cell3 unit vss vss sg13_hv_nmos w=8u l=16u ng=8 ; 8 units
 xcas3 top3 ncas cell3 vss sg13_hv_nmos w=8u l=1u ng=8 ; cascode
 xsw3 sum code3 top3 vss sg13_hv_nmos w=1u l=0.45u ng=1 ; to the output
 xdump3 dump code3 top3 vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; to the dump diode
 
-xcell4 cell4 unit vss vss sg13_hv_nmos w=16u l=8u ng=16 ; 16 units
+xcell4 cell4 unit vss vss sg13_hv_nmos w=16u l=16u ng=16 ; 16 units
 xcas4 top4 ncas cell4 vss sg13_hv_nmos w=16u l=1u ng=16 ; cascode
 xsw4 sum code4 top4 vss sg13_hv_nmos w=1u l=0.45u ng=1 ; to the output
 xdump4 dump code4 top4 vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; to the dump diode
 
-xcell5 cell5 unit vss vss sg13_hv_nmos w=32u l=8u ng=32 ; 32 units
+xcell5 cell5 unit vss vss sg13_hv_nmos w=32u l=16u ng=32 ; 32 units
 xcas5 top5 ncas cell5 vss sg13_hv_nmos w=32u l=1u ng=32 ; cascode
 xsw5 sum code5 top5 vss sg13_hv_nmos w=1u l=0.45u ng=1 ; to the output
 xdump5 dump code5 top5 vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; to the dump diode
 
 * half cell
-xcellh cellh unit vss vss sg13_hv_nmos w=1u l=16u ng=1 ; unit width at twice the length
+xcellh cellh unit vss vss sg13_hv_nmos w=1u l=32u ng=1 ; unit width at twice the length
 xcash toph ncas cellh vss sg13_hv_nmos w=1u l=1u ng=1 ; cascode
 xswh sum half toph vss sg13_hv_nmos w=1u l=0.45u ng=1 ; to the output
 xdumph dump half toph vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; to the dump diode

@@ -31,6 +31,18 @@ def band_from_env(environ):
     return band
 
 
+def load_from_env(environ):
+    """Output load per side in pF from SIGNOFF_LOAD, the rated load when unset."""
+    text = environ.get("SIGNOFF_LOAD", str(LOAD_PF))
+    try:
+        load = float(text)
+    except ValueError as error:
+        raise spice.SimulationError("SIGNOFF_LOAD %r is not a load in pF" % text) from error
+    if not 0.1 <= load <= 2.0:
+        raise spice.SimulationError("SIGNOFF_LOAD %g pF is outside 0.1 to 2 pF" % load)
+    return load
+
+
 def header(corner, load_pf=LOAD_PF):
     """Kit, corner, cells and the levels above the leaf cells."""
     lines = ["* Gemsaf whole circuit at %s" % corner["corner"],
@@ -161,6 +173,16 @@ def read_calibration(folder, vlogic):
 
 def static_logic(code, half, band, cal=0, zero=0, step=0, comp_en=0, trim=32):
     """Logic outputs held at one state, each through a kit buffer as in the calibration run."""
+    levels = logic_levels(code, half, band, cal, zero, step, comp_en, trim)
+    lines = ["* logic outputs held, through kit buffers"]
+    for name in LOGIC_OUTPUTS:
+        lines.append("V%s %s_held 0 %s" % (name, name, "{vlogic}" if levels[name] else "0"))
+        lines.append("Xbuf_%s %s %s_held vlogic 0 sg13g2_buf_2" % (name, name, name))
+    return "\n".join(lines) + "\n"
+
+
+def logic_levels(code, half, band, cal, zero, step, comp_en, trim):
+    """Logic output levels, 0 or 1, by output name."""
     levels = {}
     for bit in range(6):
         levels["code%d" % bit] = (code >> bit) & 1
@@ -168,9 +190,25 @@ def static_logic(code, half, band, cal=0, zero=0, step=0, comp_en=0, trim=32):
     for bit in range(4):
         levels["band_sel%d" % bit] = int(bit == band)
     levels.update(half=half, zero=zero, cal=cal, step=step, comp_en=comp_en)
-    lines = ["* logic outputs held, through kit buffers"]
+    return levels
+
+
+def timed_logic(states):
+    """Logic outputs stepping through (time_ns, levels) states, each through a kit buffer.
+
+    Each change is a 100 ps ramp, as the cosimulated logic drives its buffers.
+    """
+    lines = ["* logic outputs in time, through kit buffers"]
     for name in LOGIC_OUTPUTS:
-        lines.append("V%s %s_held 0 %s" % (name, name, "{vlogic}" if levels[name] else "0"))
+        points = []
+        for time_ns, levels in states:
+            value = "{vlogic}" if levels[name] else "0"
+            if not points:
+                points.append("0 %s" % value)
+                continue
+            points.append("%gn %s" % (time_ns, points[-1].split()[1]))
+            points.append("%gn %s" % (time_ns + 0.1, value))
+        lines.append("V%s %s_held 0 pwl(%s)" % (name, name, " ".join(points)))
         lines.append("Xbuf_%s %s %s_held vlogic 0 sg13g2_buf_2" % (name, name, name))
     return "\n".join(lines) + "\n"
 
