@@ -29,6 +29,7 @@ def main():
     spice.run(gb.static_deck(corner, band, 32, 0, gb.AC_INPUTS, gb.AC_ANALYSIS, load_pf), folder, "ac_start")
     start = gb.ac_figures(folder, band)
 
+    print("trim = %d" % found["trim"])
     print("code = %d" % found["code"])
     print("cycles = %d" % found["cycles"])
     print("tail_vds_min_v = %.4f" % found["tail_vds_min_v"])

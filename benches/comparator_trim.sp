@@ -15,14 +15,14 @@ rsrcn srcn inn 80k
 cfiltp inp 0 1p
 cfiltn inn 0 1p
 
-* Enable and trim bits
+* Enable and trim bits, set by the sweep and stepped from code 31 to 32 in the transient
 ven en 0 {vdd}
-vtrim5 trim5 0 0
-vtrim4 trim4 0 0
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+vtrim5 trim5 0 dc 0 pwl(0 0 20n 0 21n {vdd})
+vtrim4 trim4 0 dc 0 pwl(0 {vdd} 20n {vdd} 21n 0)
+vtrim3 trim3 0 dc 0 pwl(0 {vdd} 20n {vdd} 21n 0)
+vtrim2 trim2 0 dc 0 pwl(0 {vdd} 20n {vdd} 21n 0)
+vtrim1 trim1 0 dc 0 pwl(0 {vdd} 20n {vdd} 21n 0)
+vtrim0 trim0 0 dc 0 pwl(0 {vdd} 20n {vdd} 21n 0)
 
 * Comparator, level_down and one logic input
 xcomp inp inn out en trim5 trim4 trim3 trim2 trim1 trim0 nref vdd 0 comparator
@@ -79,6 +79,9 @@ repeat 64
       set step_min = $&step
     end
   end
+  if $code = 31
+    set vth31 = $threshold
+  end
   if $code = 32
     set vth32 = $threshold
   end
@@ -94,5 +97,33 @@ echo vth_code63_mv = $previous
 echo trim_range_mv = $&range
 echo trim_step_max_mv = $step_max
 echo trim_step_min_mv = $step_min
+
+echo "settling from code 31 to 32, input half a step below the code-32 threshold"
+let vd = ($vth31 + $vth32)/2000
+let vp = vd/2
+let vn = -vd/2
+alter voffp dc = $&vp
+alter voffn dc = $&vn
+tran 100p 400n 0 1n
+let half = v(vlogic)[0]/2
+set half = $&half
+let tlast = -1
+meas tran tlast when v(ylogic) = $half fall=last > /dev/null
+let settle_low = 1e9*(tlast - 20e-9)
+set settle_low = $&settle_low
+
+echo "settling from code 31 to 32, input a quarter step above the code-32 threshold"
+let vd = (1.25*$vth32 - 0.25*$vth31)/1000
+let vp = vd/2
+let vn = -vd/2
+alter voffp dc = $&vp
+alter voffn dc = $&vn
+tran 100p 400n 0 1n
+let tlast = 20e-9
+meas tran tlast when v(ylogic) = $half rise=last > /dev/null
+let settle_high = 1e9*(tlast - 20e-9)
+
+echo trim_settle_low_ns = $settle_low
+echo trim_settle_high_ns = $&settle_high
 .endc
 .end

@@ -12,18 +12,20 @@ import spice
 
 TONE_HZ = 200e3
 AMPLITUDE_V = 0.075
+START_US = 3.0
 SETTLE_PERIODS = 3
 MEASURE_PERIODS = 4
 
 TONE_INPUTS = f"""
-* 300 mVpp differential tone through 1 kOhm per pin
-Vinp inp_src 0 sin({{0.9*vdd}} {AMPLITUDE_V} {TONE_HZ:g})
-Vinn inn_src 0 sin({{0.9*vdd}} {-AMPLITUDE_V} {TONE_HZ:g})
+* common mode rising with the supply, then a 300 mVpp differential tone, 1 kOhm per pin
+Vcm cm 0 pwl(0 0 1u {{0.9*vdd}})
+Vinp inp_src cm sin(0 {AMPLITUDE_V} {TONE_HZ:g} {START_US:g}u)
+Vinn inn_src cm sin(0 {-AMPLITUDE_V} {TONE_HZ:g} {START_US:g}u)
 Rinp inp_src inp_pin 1k
 Rinn inn_src inn_pin 1k
 """
 
-STOP_US = (SETTLE_PERIODS + MEASURE_PERIODS) / TONE_HZ * 1e6
+STOP_US = START_US + (SETTLE_PERIODS + MEASURE_PERIODS) / TONE_HZ * 1e6
 TONE_ANALYSIS = f"""
 .control
 save v(outp) v(outn)
@@ -44,7 +46,7 @@ def main():
     found = gb.calibrate(corner, band, folder)
 
     # tone at that code
-    spice.run(gb.static_deck(corner, band, found["code"], found["half"], TONE_INPUTS, TONE_ANALYSIS),
+    spice.run(gb.static_deck(corner, band, found["code"], found["half"], TONE_INPUTS, TONE_ANALYSIS, ramp=True),
               folder, "tone")
     data = np.loadtxt(Path(folder, "tone.txt"))
     hd3 = measure.hd3_dbc(data[:, 0], data[:, 1], TONE_HZ, MEASURE_PERIODS)

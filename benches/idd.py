@@ -35,6 +35,7 @@ def main():
     print("code = %d" % found["code"])
     print("idd_ua = %.2f" % (idd * 1e6))
     print("error5_pct = %.3f" % figures["error_pct"])
+    print("tail_vds_min_v = %.4f" % found["tail_vds_min_v"])
 
 
 if __name__ == "__main__":

@@ -11,11 +11,11 @@ import spice
 
 HISTORY_CODES = [16, 48]
 TRIAL_CODE = 32
-FIRST_RELEASE_NS = 3000.0
+FIRST_RELEASE_NS = 5000.0
 PIN_INPUTS = """
 * filter input pins at the rated common mode, disconnected during calibration
-Vinp inp_src 0 {0.9*vdd}
-Vinn inn_src 0 {0.9*vdd}
+Vinp inp_src 0 pwl(0 0 1u {0.9*vdd})
+Vinn inn_src 0 pwl(0 0 1u {0.9*vdd})
 Rinp inp_src inp_pin 1k
 Rinn inn_src inn_pin 1k
 """
@@ -40,7 +40,7 @@ def run_history(corner, band, folder, first_code):
     stop_us = (sample + 200) / 1000
     analysis = (f".control\nsave v(outp) v(outn)\ntran 0.5n {stop_us:g}u 0 1n\n"
                 f"let diff = v(outp) - v(outn)\nwrdata history.txt diff\n.endc\n")
-    deck = (gb.header(corner) + gb.pins(band, False) + PIN_INPUTS + gb.timed_logic(timeline)
+    deck = (gb.header(corner, klu=True) + gb.pins(band, True) + PIN_INPUTS + gb.timed_logic(timeline)
             + gb.analog("comp_idle") + analysis + ".end\n")
     spice.run(deck, folder, "history_%d" % first_code)
     data = np.loadtxt(Path(folder, "history.txt"))

@@ -7,8 +7,16 @@
 xcopy copy nref vss vss sg13_hv_nmos w=2u l=2u ng=1 ; same as the bias diode, 1 uA
 xcopycas pref ncas copy vss sg13_hv_nmos w=2u l=2u ng=1 ; holds xcopy at the VDS of the bias diode
 xpref pref pref vdd vdd sg13_hv_pmos w=16u l=8u ng=2 ; two fingers, large for matching
-xploc unit pref vdd vdd sg13_hv_pmos w=8u l=8u ng=1 ; one finger, half the current into the unit diode
-xunit unit unit vss vss sg13_hv_nmos w=16u l=16u ng=16 ; 16 units, so a unit carries 31 nA
+xploc udrain pref vdd vdd sg13_hv_pmos w=8u l=8u ng=1 ; one finger, half the current into the unit diode
+xunit udrain unit vss vss sg13_hv_nmos w=16u l=16u ng=16 ; 16 units, so a unit carries 31 nA
+
+* unit line driver
+* The unit gate line carries about 5 pF of long cell gates. A follower drives it, so that the line
+* charges within a few microseconds of power-up instead of from the 0.5 uA reference alone, and a
+* capacitor on the reference drain keeps this loop stable.
+xhelp vdd udrain unit vss sg13_hv_nmos w=4u l=1u ng=1 ; follower, gm near 140 uS at 5 uA puts the line pole near 4 MHz
+xhelpsink unit nref vss vss sg13_hv_nmos w=10u l=2u ng=1 ; 5 uA, five reference units
+xcomp udrain vss cap_cmim w=22u l=22u ; 0.73 pF, loop crossover below the line pole
 
 * base of 56 units
 xbase base unit vss vss sg13_hv_nmos w=56u l=16u ng=56 ; 1u by 16u units, long for matching

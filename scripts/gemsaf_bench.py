@@ -13,7 +13,9 @@ BANDS = {0: ("100KHZ", 100e3), 1: ("500KHZ", 500e3), 2: ("1MHZ", 1e6), 3: ("5MHZ
 CYCLES_TO_DONE = {0: 2482, 1: 498, 2: 250, 3: 100}
 PARENTS = ["circuits/input_select.sp", "circuits/wire_loads.sp", "circuits/gemsaf_analog.sp"]
 LOAD_PF = 0.50
-RESET_RELEASE_US = 3.03125
+RESET_RELEASE_US = 6.03125
+RECORD = ("v(clk) v(rst_n) v(done) v(outp) v(outn) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) "
+          "v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(comp) v(step) v(zero)")
 LOGIC_OUTPUTS = (["code%d" % b for b in range(5, -1, -1)] + ["half"]
                  + ["band_sel%d" % b for b in range(3, -1, -1)]
                  + ["trim%d" % b for b in range(5, -1, -1)] + ["zero", "cal", "step", "comp_en"])
@@ -43,14 +45,19 @@ def load_from_env(environ):
     return load
 
 
-def header(corner, load_pf=LOAD_PF):
-    """Kit, corner, cells and the levels above the leaf cells."""
+def header(corner, load_pf=LOAD_PF, klu=False):
+    """Kit, corner, cells and the levels above the leaf cells.
+
+    KLU runs the cold corner's transients three times faster than the default solver, whose
+    pivoting then dominates each iteration. It fails this circuit's operating point and breaks
+    .noise, so only decks that start from a supply ramp use it.
+    """
     lines = ["* Gemsaf whole circuit at %s" % corner["corner"],
              ".include %s" % corner["header"],
              ".include %s" % corner["netlist"]]
     lines += [".include %s" % (ROOT / parent) for parent in PARENTS]
     lines += [".param vdd=%g vlogic=%g load=%gp" % (corner["vdd"], corner["vlogic"], load_pf),
-              ".option method=gear reltol=1e-4 noopiter"]
+              ".option method=gear reltol=1e-4 noopiter" + (" klu" if klu else "")]
     return "\n".join(lines) + "\n"
 
 
@@ -101,7 +108,7 @@ Rinn inn_src inn_pin 1k
     half_period = CLOCK_NS / 2
     supply_save = "i(Vdd)" if supply_record else ""
     supply_write = "wrdata supply.txt i(Vdd)" if supply_record else ""
-    return header(corner, load_pf) + pins(band, True) + inputs + f"""
+    return header(corner, load_pf, klu=True) + pins(band, True) + inputs + f"""
 * 16 MHz clock with 1 ns edges, reset released between edges
 Vclk clk_src 0 pulse(0 {{vlogic}} 0 1n 1n {half_period - 1:g}n {CLOCK_NS:g}n)
 Rclk clk_src clk 1k
@@ -113,10 +120,11 @@ Rrst rst_src rst_n 1k
 Xlogic clk rst_n band1 band0 comp {outputs} done vlogic 0 logic
 """ + analog() + f"""
 .control
-save v(clk) v(rst_n) v(done) v(outp) v(outn) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) {supply_save}
+save {RECORD} {supply_save}
 tran 2n {stop_us:g}u
-wrdata calibration.txt v(clk) v(rst_n) v(done) v(outp) v(outn) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half)
+wrdata calibration.txt {RECORD}
 {supply_write}
+rusage time totiter traniter tranpoints tranaccept tranrejected
 .endc
 .end
 """
@@ -146,11 +154,11 @@ def read_calibration(folder, vlogic):
     if not path.exists():
         raise spice.SimulationError("no calibration record in %s" % folder)
     data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 24 or len(data) < 100:
+    if data.ndim != 2 or data.shape[1] != 2 * len(RECORD.split()) or len(data) < 100:
         raise spice.SimulationError("calibration record %s is garbled" % path)
     time = data[:, 0]
     clk, rst, done, outp, outn = (data[:, 2 * k + 1] for k in range(5))
-    bits = [data[:, 2 * k + 1] for k in range(5, 12)]
+    bits = [data[:, 2 * k + 1] for k in range(5, 18)]
     threshold = vlogic / 2
     released = np.nonzero(rst > threshold)[0]
     if not len(released):
@@ -166,9 +174,10 @@ def read_calibration(folder, vlogic):
     last = -1
     code = sum((1 << (5 - k)) for k in range(6) if bits[k][last] > threshold)
     half = int(bits[6][last] > threshold)
+    trim = sum((1 << (5 - k)) for k in range(6) if bits[7 + k][last] > threshold)
     window = (time >= t_release) & (time <= t_done)
     tail_vds = float(min(outp[window].min(), outn[window].min()))
-    return {"code": code, "half": half, "cycles": cycles, "t_done": t_done, "tail_vds_min_v": tail_vds}
+    return {"code": code, "half": half, "trim": trim, "cycles": cycles, "t_done": t_done, "tail_vds_min_v": tail_vds}
 
 
 def static_logic(code, half, band, cal=0, zero=0, step=0, comp_en=0, trim=32):
@@ -213,9 +222,13 @@ def timed_logic(states):
     return "\n".join(lines) + "\n"
 
 
-def static_deck(corner, band, code, half, inputs, analysis, load_pf=LOAD_PF):
-    """The IP at a fixed code, with the given input sources and analysis."""
-    return (header(corner, load_pf) + pins(band, False) + inputs + static_logic(code, half, band)
+def static_deck(corner, band, code, half, inputs, analysis, load_pf=LOAD_PF, ramp=False):
+    """The IP at a fixed code, with the given input sources and analysis.
+
+    With ramp, the supplies rise from zero in the first microsecond, so a transient needs no
+    operating point and can use KLU.
+    """
+    return (header(corner, load_pf, klu=ramp) + pins(band, ramp) + inputs + static_logic(code, half, band)
             + analog("comp_idle") + analysis + "\n.end\n")
 
 
@@ -255,8 +268,8 @@ def calibrate(corner, band, folder, load_pf=LOAD_PF, after_us=1.0, supply_record
     place_logic(folder)
     spice.run(calibration_deck(corner, band, stop_us, load_pf, supply_record=supply_record), folder, "calibration")
     found = read_calibration(folder, corner["vlogic"])
-    print("calibration: code %d, half %d, done after %d cycles" % (found["code"], found["half"], found["cycles"]),
-          flush=True)
+    print("calibration: trim %d, code %d, half %d, done after %d cycles"
+          % (found["trim"], found["code"], found["half"], found["cycles"]), flush=True)
     return found
 
 
