@@ -11,7 +11,10 @@ corner_temp = $(if $(filter typical,$(1)),27,$(if $(filter slow,$(1)),-40,85))
 run_temp = $(if $(TEMP),$(TEMP),$(call corner_temp,$(CORNER)))
 run_name = $(CORNER)_$(run_temp)C_$(BAND)
 
-.PHONY: all rtl cal noise hd3 f3db test check-args clean
+REVIEW_BENCHES := core_step trial_history cal_offset comparator_delay comparator_cin comparator_trim
+BLOCK_BENCHES := comparator_delay comparator_trim comparator_cin level_shift bias_op tune_dac_dc divider_dc input_select_tran logic_harness
+
+.PHONY: all rtl cal noise hd3 f3db test check-args clean review blocks cal-bands
 
 all: rtl
 
@@ -34,6 +37,36 @@ cal noise hd3: check-args rtl
 	@echo "$@: $(CORNER) corner, $(run_temp) C, $(BAND) band"
 	signoff sim signoff/gemsaf.toml $@ --corner $(CORNER) --at temp=$(run_temp) --at band=$(call band_index,$(BAND)) --out build/$@/$(run_name)
 	python3 scripts/keep_run.py $@ build/$@/$(run_name) run/$@/$(run_name)
+
+# design-review runs at the typical corner, kept under run/review
+review: rtl
+	@for bench in $(REVIEW_BENCHES); do \
+		echo "review: $$bench"; \
+		signoff sim signoff/gemsaf.toml $$bench --corner typical --out build/review/$$bench > build/review_$$bench.log 2>&1 \
+			|| { echo "review: $$bench failed, see build/review_$$bench.log" >&2; exit 1; }; \
+		mkdir -p run/review; cp build/review_$$bench.log run/review/$$bench.txt; head -n 1 run/review/$$bench.txt; \
+	done
+	@for load in 0.47 0.53; do \
+		echo "review: cal at $$load pF"; \
+		signoff sim signoff/gemsaf.toml cal --corner typical --at load=$$load --out build/review/cal_$$load > run/review/cal_$$load.txt 2>&1 \
+			|| { echo "review: cal at $$load pF failed" >&2; exit 1; }; \
+		head -n 1 run/review/cal_$$load.txt; \
+	done
+
+# block benches at every corner, kept under run/blocks
+blocks: rtl
+	@mkdir -p run/blocks
+	@for bench in $(BLOCK_BENCHES); do \
+		echo "blocks: $$bench"; \
+		signoff sim signoff/gemsaf.toml $$bench --corner typical,slow,fast --out build/blocks/$$bench > run/blocks/$$bench.txt 2>&1 \
+			|| { echo "blocks: $$bench failed, see run/blocks/$$bench.txt" >&2; exit 1; }; \
+	done
+
+# calibration in every band at every corner, kept under run/cal
+cal-bands: rtl
+	@for corner in $(CORNERS); do for band in $(BANDS); do \
+		$(MAKE) --no-print-directory cal CORNER=$$corner BAND=$$band || exit 1; \
+	done; done
 
 # cutoff of one saved sweep
 f3db:

@@ -29,7 +29,7 @@ STOP_US = START_US + (SETTLE_PERIODS + MEASURE_PERIODS) / TONE_HZ * 1e6
 TONE_ANALYSIS = f"""
 .control
 save v(outp) v(outn)
-tran 5n {STOP_US:g}u 0 5n
+tran 2n {STOP_US:g}u 0 2n
 let diff = v(outp) - v(outn)
 wrdata tone.txt diff
 .endc

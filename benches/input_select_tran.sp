@@ -1,5 +1,6 @@
 Input select switching on the real taps
 
+.include $ROOT/circuits/input_select.sp
 .param edge=200p
 vsupply vdd 0 {vdd}
 

@@ -2,16 +2,16 @@
 * Each net carries the capacitance of its expected route at 0.1 fF/um of Metal2,
 * until its block is drawn and extracted.
 .subckt wire_loads inp inn outp outn nbias lo hi bh bl bh5 bl5 comp_out vss
-Cinp inp vss 15f        $ 150 um, input_select to core
+Cinp inp vss 15f ; 150 um, input_select to core
 Cinn inn vss 15f
-Coutp outp vss 20f      $ 200 um, core to pin and comparator
+Coutp outp vss 20f ; 200 um, core to pin and comparator
 Coutn outn vss 20f
-Cnbias nbias vss 15f    $ 150 um, tune_dac to core
-Clo lo vss 25f          $ 250 um, divider to input_select
+Cnbias nbias vss 15f ; 150 um, tune_dac to core
+Clo lo vss 25f ; 250 um, divider to input_select
 Chi hi vss 25f
 Cbh bh vss 25f
 Cbl bl vss 25f
 Cbh5 bh5 vss 25f
 Cbl5 bl5 vss 25f
-Ccomp comp_out vss 10f  $ 100 um, comparator to level_down
+Ccomp comp_out vss 10f ; 100 um, comparator to level_down
 .ends wire_loads

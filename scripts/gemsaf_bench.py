@@ -180,12 +180,13 @@ def read_calibration(folder, vlogic):
     return {"code": code, "half": half, "trim": trim, "cycles": cycles, "t_done": t_done, "tail_vds_min_v": tail_vds}
 
 
-def static_logic(code, half, band, cal=0, zero=0, step=0, comp_en=0, trim=32):
+def static_logic(code, half, band, cal=0, zero=0, step=0, comp_en=0, trim=32, ramp=False):
     """Logic outputs held at one state, each through a kit buffer as in the calibration run."""
     levels = logic_levels(code, half, band, cal, zero, step, comp_en, trim)
+    high = "pwl(0 0 1u {vlogic})" if ramp else "{vlogic}"
     lines = ["* logic outputs held, through kit buffers"]
     for name in LOGIC_OUTPUTS:
-        lines.append("V%s %s_held 0 %s" % (name, name, "{vlogic}" if levels[name] else "0"))
+        lines.append("V%s %s_held 0 %s" % (name, name, high if levels[name] else "0"))
         lines.append("Xbuf_%s %s %s_held vlogic 0 sg13g2_buf_2" % (name, name, name))
     return "\n".join(lines) + "\n"
 
@@ -228,7 +229,7 @@ def static_deck(corner, band, code, half, inputs, analysis, load_pf=LOAD_PF, ram
     With ramp, the supplies rise from zero in the first microsecond, so a transient needs no
     operating point and can use KLU.
     """
-    return (header(corner, load_pf, klu=ramp) + pins(band, ramp) + inputs + static_logic(code, half, band)
+    return (header(corner, load_pf, klu=ramp) + pins(band, ramp) + inputs + static_logic(code, half, band, ramp=ramp)
             + analog("comp_idle") + analysis + "\n.end\n")
 
 

@@ -1,0 +1,140 @@
+"""Tests of what the command benches read back from ngspice"""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import gemsaf_bench as gb
+import spice
+
+VLOGIC = 1.2
+PERIOD = 62.5e-9
+RELEASE = 6.03125e-6
+
+
+def write_record(folder, code, trim, cycles, outp_low, outn_low, drop=None):
+    """A calibration record with known code, trim, cycle count and output minima."""
+    time = np.arange(0, RELEASE + (cycles + 20) * PERIOD, 2.5e-9)
+    phase = np.mod(time, PERIOD)
+    clk = np.where((phase > 0.5e-9) & (phase < PERIOD / 2), VLOGIC, 0.0)
+    rst = np.where(time > RELEASE, VLOGIC, 0.0)
+    done_at = RELEASE + (cycles - 0.5) * PERIOD + 1e-9
+    done = np.where(time > done_at, VLOGIC, 0.0)
+    window = (time > RELEASE + 10 * PERIOD) & (time < RELEASE + 20 * PERIOD)
+    outp = np.where(window, outp_low, 1.3)
+    outn = np.where(window, outn_low, 1.3)
+    bits = [VLOGIC * ((code >> b) & 1) * np.ones_like(time) for b in range(5, -1, -1)]
+    half = VLOGIC * np.ones_like(time)
+    trims = [VLOGIC * ((trim >> b) & 1) * np.ones_like(time) for b in range(5, -1, -1)]
+    rest = [np.zeros_like(time)] * 3
+    vectors = [clk, rst, done, outp, outn] + bits + [half] + trims + rest
+    if drop is not None:
+        vectors = vectors[:drop]
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    np.savetxt(Path(folder, "calibration.txt"), np.column_stack(columns))
+
+
+def test_known_record(tmp_path):
+    write_record(tmp_path, code=37, trim=22, cycles=250, outp_low=0.71, outn_low=0.74)
+    found = gb.read_calibration(tmp_path, VLOGIC)
+    assert found["code"] == 37
+    assert found["trim"] == 22
+    assert found["half"] == 1
+    assert found["cycles"] == 250
+    assert found["tail_vds_min_v"] == pytest.approx(0.71)
+
+
+def test_lowest_tail_either_side(tmp_path):
+    write_record(tmp_path, code=5, trim=40, cycles=100, outp_low=0.74, outn_low=0.71)
+    assert gb.read_calibration(tmp_path, VLOGIC)["tail_vds_min_v"] == pytest.approx(0.71)
+    write_record(tmp_path, code=5, trim=40, cycles=100, outp_low=0.71, outn_low=0.74)
+    assert gb.read_calibration(tmp_path, VLOGIC)["tail_vds_min_v"] == pytest.approx(0.71)
+
+
+def test_cycle_count_tracks_done(tmp_path):
+    write_record(tmp_path, code=0, trim=0, cycles=498, outp_low=1.0, outn_low=1.0)
+    assert gb.read_calibration(tmp_path, VLOGIC)["cycles"] == 498
+    write_record(tmp_path, code=63, trim=63, cycles=125, outp_low=1.0, outn_low=1.0)
+    found = gb.read_calibration(tmp_path, VLOGIC)
+    assert (found["cycles"], found["code"], found["trim"]) == (125, 63, 63)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no calibration record"):
+        gb.read_calibration(tmp_path, VLOGIC)
+
+
+def test_short_record_fails(tmp_path):
+    write_record(tmp_path, code=37, trim=22, cycles=250, outp_low=0.7, outn_low=0.7, drop=12)
+    with pytest.raises(spice.SimulationError, match="garbled"):
+        gb.read_calibration(tmp_path, VLOGIC)
+
+
+def test_garbled_record_fails(tmp_path):
+    write_record(tmp_path, code=37, trim=22, cycles=250, outp_low=0.7, outn_low=0.7)
+    path = Path(tmp_path, "calibration.txt")
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        gb.read_calibration(tmp_path, VLOGIC)
+
+
+def test_done_never_rising_fails(tmp_path):
+    write_record(tmp_path, code=37, trim=22, cycles=250, outp_low=0.7, outn_low=0.7)
+    path = Path(tmp_path, "calibration.txt")
+    data = np.loadtxt(path)
+    data[:, 5] = 0.0
+    np.savetxt(path, data)
+    with pytest.raises(spice.SimulationError, match="DONE never rose"):
+        gb.read_calibration(tmp_path, VLOGIC)
+
+
+def test_values_reads_each_name_once():
+    output = "noise bench\nin_uvrms = 91.5\ncode = 31\n"
+    assert spice.values(output, ["in_uvrms", "code"]) == {"in_uvrms": 91.5, "code": 31.0}
+
+
+def test_values_missing_name_fails():
+    with pytest.raises(spice.SimulationError, match="missing"):
+        spice.values("code = 31\n", ["code", "offset_v"])
+
+
+def test_values_twice_fails():
+    with pytest.raises(spice.SimulationError, match="twice"):
+        spice.values("offset_v = 1e-3\noffset_v = 2e-3\n", ["offset_v"])
+
+
+def test_values_garbled_number_fails():
+    with pytest.raises(spice.SimulationError, match="not a number"):
+        spice.values("offset_v = 1e-3x\n", ["offset_v"])
+
+
+@pytest.mark.parametrize("text, band", [("0", 0), ("3.0", 3), ("2", 2)])
+def test_band_from_env(text, band):
+    assert gb.band_from_env({"SIGNOFF_BAND": text}) == band
+
+
+@pytest.mark.parametrize("text", ["4", "1MHZ", "-1"])
+def test_band_from_env_rejects(text):
+    with pytest.raises(spice.SimulationError):
+        gb.band_from_env({"SIGNOFF_BAND": text})
+
+
+def test_band_defaults_to_1mhz():
+    assert gb.band_from_env({}) == 2
+
+
+@pytest.mark.parametrize("text", ["0.05", "heavy", "5"])
+def test_load_from_env_rejects(text):
+    with pytest.raises(spice.SimulationError):
+        gb.load_from_env({"SIGNOFF_LOAD": text})
+
+
+def test_load_from_env():
+    assert gb.load_from_env({"SIGNOFF_LOAD": "0.47"}) == pytest.approx(0.47)
+    assert gb.load_from_env({}) == pytest.approx(0.5)
