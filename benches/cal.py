@@ -20,13 +20,14 @@ def main():
     found = gb.calibrate(corner, band, folder, load_pf)
 
     # sweep the filter at the code found
-    spice.run(gb.static_deck(corner, band, found["code"], found["half"], gb.AC_INPUTS, gb.AC_ANALYSIS, load_pf),
+    spice.run(gb.static_deck(corner, band, found["code"], found["half"], gb.AC_INPUTS, gb.AC_ANALYSIS, load_pf,
+                             start=found["final"]),
               folder, "ac_calibrated")
     calibrated = gb.ac_figures(folder, band)
     os.replace(Path(folder, "ac.txt"), Path(folder, "ac_calibrated.txt"))
 
     # sweep the filter at the start code
-    spice.run(gb.static_deck(corner, band, 32, 0, gb.AC_INPUTS, gb.AC_ANALYSIS, load_pf), folder, "ac_start")
+    spice.run(gb.static_deck(corner, band, 32, 0, gb.AC_INPUTS, gb.AC_ANALYSIS, load_pf, start=found["final"]), folder, "ac_start")
     start = gb.ac_figures(folder, band)
 
     print("trim = %d" % found["trim"])

@@ -8,9 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import gemsaf_bench as gb
 import spice
 
-# A 20u follower widened to 36u lowers its VGS by about 20 mV in weak inversion, three times
+# A 20u follower widened to 32u lowers its VGS by about 19 mV in weak inversion, three times
 # the 6.5 mV sigma of core plus comparator at the filter input.
-WIDE_FOLLOWER = "w=36u l=2u ng=4"
+WIDE_FOLLOWER = "w=32u l=2u ng=4"
 SIDES = {"pos": "XM1p", "neg": "XM1n"}
 ZERO_INPUTS = """
 * filter input pins at the rated common mode, disconnected during calibration
@@ -50,14 +50,18 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         corner = dict(base, netlist=str(offset_netlist(base, folder, device)))
 
+        # search from power-up
+        found = gb.calibrate(corner, band, folder)
+
         # offset at the comparator input, both filter inputs on LO
-        deck = gb.header(corner) + gb.pins(band, False) + ZERO_INPUTS + \
-            gb.static_logic(32, 0, band, cal=1, zero=1, comp_en=0) + gb.analog("comp_idle") + OFFSET_ANALYSIS + ".end\n"
+        deck = (gb.header(corner) + gb.pins(band, False) + ZERO_INPUTS
+                + gb.static_logic(32, 0, band, cal=1, zero=1, comp_en=0) + gb.analog("comp_idle")
+                + gb.nodeset(found["final"]) + OFFSET_ANALYSIS + ".end\n")
         offset = spice.values(spice.run(deck, folder, "offset"), ["offset_v"])["offset_v"]
 
-        # search from power-up, then the calibrated cutoff
-        found = gb.calibrate(corner, band, folder)
-        spice.run(gb.static_deck(corner, band, found["code"], found["half"], gb.AC_INPUTS, gb.AC_ANALYSIS),
+        # cutoff at the code found
+        spice.run(gb.static_deck(corner, band, found["code"], found["half"], gb.AC_INPUTS, gb.AC_ANALYSIS,
+                             start=found["final"]),
                   folder, "ac_calibrated")
         figures = gb.ac_figures(folder, band)
 

@@ -13,7 +13,7 @@ import measure
 import spice
 
 STEPS_MV = [10, 20, 40, 60, 100, 300]
-RATED_STEP_MV = 40
+RATED_STEP_MV = 60
 TAIL_LIMITS_A = (5e-9, 20e-6)
 
 

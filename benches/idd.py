@@ -28,7 +28,8 @@ def main():
     idd = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
 
     # cutoff in this band at the code found
-    spice.run(gb.static_deck(corner, BAND, found["code"], found["half"], gb.AC_INPUTS, gb.AC_ANALYSIS),
+    spice.run(gb.static_deck(corner, BAND, found["code"], found["half"], gb.AC_INPUTS, gb.AC_ANALYSIS,
+                             start=found["final"]),
               folder, "ac_calibrated")
     figures = gb.ac_figures(folder, BAND)
 

@@ -38,7 +38,8 @@ def main():
     found = gb.calibrate(corner, band, folder)
 
     # input-referred noise at that code
-    spice.run(gb.static_deck(corner, band, found["code"], found["half"], NOISE_INPUTS, NOISE_ANALYSIS),
+    spice.run(gb.static_deck(corner, band, found["code"], found["half"], NOISE_INPUTS, NOISE_ANALYSIS,
+                             start=found["final"]),
               folder, "noise")
     freq, density = measure.load_ac(Path(folder, "input_noise.txt"))
     rms = measure.noise_rms(freq, density, 10e3, 1e6)

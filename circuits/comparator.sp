@@ -11,7 +11,7 @@ xbias_off pbias en vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 ; turns the PMOS sou
 * Level-shifting followers
 xsrcp ap pbias vdd vdd sg13_hv_pmos w=16u l=1u ng=8 ; 20 uA, VSD(sat) near 0.2 V leaves room for a 2.0 V input
 xsrcn an pbias vdd vdd sg13_hv_pmos w=16u l=1u ng=8 ; as xsrcp
-xrp ap sp vss rppd w=0.5u l=15u ; about 8 kOhm, with 1/gm of the follower it sets 0.48 mV per trim code
+xrp ap sp vss rppd w=0.5u l=15u ; about 8 kOhm, with 1/gm of the follower it sets 0.7 mV per trim code
 xrn an sn vss rppd w=0.5u l=15u ; as xrp
 xfolp vss inp sp sp sg13_hv_pmos w=4u l=0.45u ng=1 ; own n-well, small gate: 0.7 fF on, 3.5 fF off
 xfoln vss inn sn sn sg13_hv_pmos w=4u l=0.45u ng=1 ; as xfolp
@@ -51,10 +51,10 @@ xinvp out y vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 ; three times xinvn, trip n
 * Code 32 balances the fixed 32 units on the n side, and each code above it lowers ap,
 * which raises the threshold. The cascodes hold every unit drain near 0.6 V, so the
 * bit currents match and the DAC capacitance stays off the follower outputs.
-xdac_ref dcas pbias vdd vdd sg13_hv_pmos w=2u l=1u ng=1 ; 2.7 uA, one finger of the bias diode
+xdac_ref dcas pbias vdd vdd sg13_hv_pmos w=3u l=1u ng=1 ; 4 uA, 1.5 fingers of the bias diode for 0.7 mV per code
 xdac_s dstack en dcas vss sg13_hv_nmos w=1u l=0.45u ng=1 ; enable switch
 xdac_c dstack dstack dref vss sg13_hv_nmos w=2u l=0.45u ng=1 ; cascode gate one VGS above dref
-xdac_d dref dref vss vss sg13_hv_nmos w=96u l=2u ng=96 ; 96 fingers, 28 nA in each 1u finger
+xdac_d dref dref vss vss sg13_hv_nmos w=96u l=2u ng=96 ; 96 fingers, 42 nA in each 1u finger
 xdac0 d0 dref vss vss sg13_hv_nmos w=1u l=2u ng=1 ; one unit
 xdac1 d1 dref vss vss sg13_hv_nmos w=2u l=2u ng=2 ; two units
 xdac2 d2 dref vss vss sg13_hv_nmos w=4u l=2u ng=4 ; four units

@@ -15,7 +15,9 @@ PARENTS = ["circuits/input_select.sp", "circuits/wire_loads.sp", "circuits/gemsa
 LOAD_PF = 0.50
 RESET_RELEASE_US = 6.03125
 RECORD = ("v(clk) v(rst_n) v(done) v(outp) v(outn) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) "
-          "v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(comp) v(step) v(zero)")
+          "v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(comp) v(step) v(zero) "
+          "v(xip.xcore.n1p) v(xip.xcore.n1n) v(xip.xcore.n2p) v(xip.xcore.n2n)")
+WELL_NODES = ["xip.xcore.n1p", "xip.xcore.n1n", "xip.xcore.n2p", "xip.xcore.n2n", "outp", "outn"]
 LOGIC_OUTPUTS = (["code%d" % b for b in range(5, -1, -1)] + ["half"]
                  + ["band_sel%d" % b for b in range(3, -1, -1)]
                  + ["trim%d" % b for b in range(5, -1, -1)] + ["zero", "cal", "step", "comp_en"])
@@ -177,7 +179,9 @@ def read_calibration(folder, vlogic):
     trim = sum((1 << (5 - k)) for k in range(6) if bits[7 + k][last] > threshold)
     window = (time >= t_release) & (time <= t_done)
     tail_vds = float(min(outp[window].min(), outn[window].min()))
-    return {"code": code, "half": half, "trim": trim, "cycles": cycles, "t_done": t_done, "tail_vds_min_v": tail_vds}
+    wells = [outp[last], outn[last]]
+    final = dict(zip(WELL_NODES, [data[last, 2 * k + 1] for k in range(21, 25)] + wells))
+    return {"code": code, "half": half, "trim": trim, "cycles": cycles, "final": final, "t_done": t_done, "tail_vds_min_v": tail_vds}
 
 
 def static_logic(code, half, band, cal=0, zero=0, step=0, comp_en=0, trim=32, ramp=False):
@@ -223,14 +227,25 @@ def timed_logic(states):
     return "\n".join(lines) + "\n"
 
 
-def static_deck(corner, band, code, half, inputs, analysis, load_pf=LOAD_PF, ramp=False):
+def nodeset(final):
+    """Start the operating point from the end of the calibration run.
+
+    The kit's isolbox diodes have a breakdown term that overflows far from the true point, and
+    at the cold corner every stepping method then fails unless the well nodes start near it.
+    """
+    if not final:
+        return ""
+    return ".nodeset " + " ".join("v(%s)=%.4f" % (node, value) for node, value in final.items()) + "\n"
+
+
+def static_deck(corner, band, code, half, inputs, analysis, load_pf=LOAD_PF, ramp=False, start=None):
     """The IP at a fixed code, with the given input sources and analysis.
 
     With ramp, the supplies rise from zero in the first microsecond, so a transient needs no
-    operating point and can use KLU.
+    operating point and can use KLU. Otherwise start holds node voltages for the operating point.
     """
     return (header(corner, load_pf, klu=ramp) + pins(band, ramp) + inputs + static_logic(code, half, band, ramp=ramp)
-            + analog("comp_idle") + analysis + "\n.end\n")
+            + analog("comp_idle") + nodeset(start) + analysis + "\n.end\n")
 
 
 AC_INPUTS = """

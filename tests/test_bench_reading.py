@@ -28,7 +28,7 @@ def write_record(folder, code, trim, cycles, outp_low, outn_low, drop=None):
     bits = [VLOGIC * ((code >> b) & 1) * np.ones_like(time) for b in range(5, -1, -1)]
     half = VLOGIC * np.ones_like(time)
     trims = [VLOGIC * ((trim >> b) & 1) * np.ones_like(time) for b in range(5, -1, -1)]
-    rest = [np.zeros_like(time)] * 3
+    rest = [np.zeros_like(time)] * 3 + [np.full_like(time, 2.4), np.full_like(time, 2.4), np.full_like(time, 1.9), np.full_like(time, 1.9)]
     vectors = [clk, rst, done, outp, outn] + bits + [half] + trims + rest
     if drop is not None:
         vectors = vectors[:drop]
@@ -46,6 +46,9 @@ def test_known_record(tmp_path):
     assert found["half"] == 1
     assert found["cycles"] == 250
     assert found["tail_vds_min_v"] == pytest.approx(0.71)
+    assert found["final"]["xip.xcore.n1p"] == pytest.approx(2.4)
+    assert found["final"]["xip.xcore.n2n"] == pytest.approx(1.9)
+    assert found["final"]["outn"] == pytest.approx(1.3)
 
 
 def test_lowest_tail_either_side(tmp_path):
@@ -69,7 +72,7 @@ def test_missing_record_fails(tmp_path):
 
 
 def test_short_record_fails(tmp_path):
-    write_record(tmp_path, code=37, trim=22, cycles=250, outp_low=0.7, outn_low=0.7, drop=12)
+    write_record(tmp_path, code=37, trim=22, cycles=250, outp_low=0.7, outn_low=0.7, drop=24)
     with pytest.raises(spice.SimulationError, match="garbled"):
         gb.read_calibration(tmp_path, VLOGIC)
 
