@@ -92,3 +92,31 @@ The whole-circuit calibration transient at the slow corner ran for over 11 minut
 as much at -40 C, where the default sparse solver spent its time pivoting. The transient decks now use
 KLU, which brought 2 us of the slow-corner run from 75 s to 21 s. The noise decks keep the default
 solver, because KLU breaks .noise.
+
+DAC start-up
+------------
+
+The first whole-circuit runs from a supply ramp made their first search trial at a wrong, slow
+response at the slow corner, and the search settled on code 32 with +7.9% error. The tuning DAC's unit
+gate line carries about 5 pF of long cell gates and was charged by 0.5 uA alone, so nbias rose only
+4 us after the supply. The filter's common mode was still falling when the first trial ran, and the
+followers then carried less than the tail current, so the filter was slow. A follower now drives the
+unit line (nbias settles 3.0 to 4.5 us after the supply), and reset is released 5 us after the
+supplies, which the pin description asks of the user.
+
+Operating point at the cold corner
+----------------------------------
+
+The .ac deck of the 5 MHz band at the slow corner failed every stepping method, with the isolbox
+p-well diode in trouble each time. KLU also failed this circuit's operating points. The .ac and
+.noise decks now start from the well-node voltages at the end of the calibration run (``.nodeset``),
+and the transient decks start from a supply ramp, which needs no operating point.
+
+Offset trim range
+-----------------
+
+A whole-circuit calibration with a 23 mV offset built into the core (one input follower widened from
+20 um to 36 um) railed the trim at code 63 and calibrated the cutoff 23% low. The trim reached only
+-15 to +15 mV with 0.48 mV steps, short of three sigma of the 6.5 mV offset of core plus comparator.
+The trim step is now 0.7 mV, for a range of -21 to +23 mV, and the calibration step is 60 mV, so that
+half a trim step stays within 0.6% of the step.

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan of Gemsaf was reviewed before design work by reviewers who had no part in it, with the
+specification and the plan alone. They worked concrete cases through it and reported faults they could
+show. The plan was then fixed. A second reading of the fixed plan found five more cases (S1 to S5).
+This table keeps each finding, what was done, and the run that covers it. Every figure comes from the
+schematic (no block is drawn yet) and names the bench and corner that made it. The runs of the table
+are recorded by ``make review`` unless another command is named.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - serious
+     - A 0.3 V calibration step is ten times n·UT, so the followers slew and the crossing at the
+       sample instant no longer marks the cutoff.
+     - Anti-phase differential step of 60 mV with the common mode held. The tap fraction comes from
+       the core's own step at exactly the band's cutoff.
+     - core_step, typical: the fraction of travel at the sample instant is 0.4625, 0.4641, 0.4662,
+       0.4728 and 0.5259 for steps of 10, 40, 60, 100 and 300 mV. From 10 to 60 mV it moves by 0.0037,
+       0.5% of cutoff; at 300 mV by 0.063, 8%. trial_history, typical (40 mV step): a code-32 trial
+       after a trial at code 16 reads as -1.7% of cutoff, after code 48 as +1.3%, against a trial
+       after code 32. This exceeds the 1.0% budget for extreme histories; the search's last trials
+       follow codes within a few steps, where the effect is a tenth of that. Rows cal_error and
+       function_typical.
+   * - R2
+     - serious
+     - The comparator's delay on the slow ramp was 25 to 80 ns, with a spread over corners beyond the
+       budget, and one threshold cannot serve 1 MHz and 5 MHz.
+     - Comparator of resistively loaded linear stages, 180 to 240 uA while on. Its delay is folded
+       into the tap fraction. The 5 MHz band has its own INN taps.
+     - comparator_delay (with level_down), 0.1 mV/ns ramp: 4.07, 4.34 and 3.77 ns at typical, slow
+       and fast, a spread of 0.57 ns against 2 ns; 0.5 mV/ns ramp: 3.24, 3.42, 3.08 ns, a spread of
+       0.34 ns. Row cal_error_5mhz holds the 5 MHz band to ±5% at every corner.
+   * - R3
+     - serious
+     - The offset of core plus comparator, about 6.5 mV sigma at the filter input, exceeds the step.
+     - Offset trim through the filter before the search, both inputs on LO, by a 6-bit trim DAC in
+       the comparator, 0.7 mV a step.
+     - comparator_trim, every corner: -21.7 to +23.1 mV (typical), -20.9 to +22.9 mV (slow),
+       steps of 0.69 to 0.73 mV, monotonic. cal_offset, typical: whole-circuit calibration with about
+       19 mV built into the core by a widened follower, each sign. The first run, with a 0.48 mV step
+       and a 23 mV offset, railed the trim and missed by -23% (doc/design_notes.rst). The mismatch row
+       is not built yet.
+   * - R4
+     - serious
+     - The output load is part of C3, and the comparator is on during the search and off during use.
+     - One rated load, 0.50 ± 0.03 pF per side, in every bench. The comparator's input capacitance
+       changes by less than 3 fF per side, 0.3% of C3.
+     - cal, typical, at 0.47 and 0.53 pF (``signoff sim ... cal --at load=``): +1.13% and +2.09%,
+       against +1.61% at 0.50 pF, all at code 35. comparator_cin: 0.69 fF on and 3.43 fF off per side
+       at typical (0.68 and 3.58 at slow, 0.71 and 3.51 at fast).
+   * - R5
+     - serious
+     - The tail sink ran out of headroom at the slow corner in the 5 MHz band at the top code.
+     - Followers in isolated p-wells (see S1) and a small step.
+     - The cal and idd benches print the lowest tail VDS of the search: 0.72 V in the 1 MHz band
+       and 0.40 V in the 5 MHz band at the slow corner, against 0.15 V.
+   * - R6
+     - serious
+     - The code span is tight against the spread of process, temperature and capacitors.
+     - Base of 56 units (0.64 to 1.35 of mid-code current); band ratios set from the core at typical.
+     - cal: the start code misses by -1.7%, +6.3% and -5.5% at typical, slow and fast, and the search
+       finds codes 35, 25 and 39. The crossing runs (hot with cap wcs, cold with cap bcs, 3.0 V hot,
+       3.6 V cold) are not run yet. The bias reference diode (2 um by 2 um) makes 6% sigma of
+       absolute current under mismatch (tune_dac_dc, 10 samples), which the mismatch step must close.
+   * - R7
+     - serious
+     - With floating capacitors HD3 at -40 C is about -45 to -47.5 dBc.
+     - Capacitors from each node to VSS.
+     - Row hd3 at every corner: -59.5 dBc at typical (hd3 bench).
+   * - R8
+     - minor
+     - The search returns the floor code, so quantization is one-sided.
+     - A half-LSB cell switched on after the sixth trial, before DONE.
+     - logic_harness (half rises one cycle before DONE); row cal_error.
+   * - R9
+     - minor
+     - Gate drives on VDDA reach 3.6 V at the fast corner, above the 3.3 V rating of hv gates.
+     - Not clamped. Every switch, level shifter and inverter on VDDA sees its full swing gate to
+       source; the filter's own devices stay below 1 V.
+     - The datasheet's table of exposed devices is not written yet (pending: datasheet).
+   * - R10
+     - minor
+     - .ac and .noise recompute the operating point, where d_cosim sits at reset; three calibrating
+       benches at three corners take most of CI's time.
+     - cal, noise, hd3 and idd are command benches that read the code from the calibration
+       transient and simulate again with it driven through the same kit buffers. Transients start
+       from a supply ramp and use KLU.
+     - .ci/run prints its run time.
+   * - S1
+     - serious
+     - Three gate-source drops with body effect need more than the 2.7 V input at the slow corner.
+     - Fixed: M1 to M3 sit in isolated p-wells (isolbox) tied to their sources. A DC run of the
+       stack with 3.4 uA at the slow corner left 0.04 V on the tail with the bulk on VSS and 0.61 V
+       with isolated wells.
+     - cal and idd print the lowest tail VDS at every corner (R5).
+   * - S2
+     - serious
+     - The offset trim is never tested against an offset on transistors, and a model with a wider
+       trim would pass a circuit whose trim is too short.
+     - Fixed for transistors: cal_offset builds a three-sigma offset into the core and calibrates
+       the whole circuit; comparator_trim measures range and step at every corner. The model must
+       take the measured range and step from comparator_trim at each corner; it is not built yet.
+     - cal_offset and comparator_trim (R3). Pending: model, mismatch.
+   * - S3
+     - serious
+     - The 5 MHz band can miss 5% while every 1 MHz row passes.
+     - Fixed: the idd bench also prints the 5 MHz cutoff error, held to ±5% by the row
+       cal_error_5mhz at every corner. ``make cal-bands`` records every band at every corner.
+     - Row cal_error_5mhz: +3.6% (typical), +3.1% (slow), +2.5% (fast) before the step was widened.
+   * - S4
+     - serious
+     - An ADC whose sampling capacitor is disconnected during calibration halves C3's load, and the
+       cutoff ends more than 10% low once it connects.
+     - The pin table in README.md states that the full rated load must be connected from reset
+       release until DONE and whenever the calibrated cutoff is needed.
+     - The datasheet will repeat it (pending: datasheet).
+   * - S5
+     - serious
+     - Every row can pass on the schematic core with no DRC or LVS gate.
+     - Not built yet: once the core is drawn, it gets a configuration of kind analog, and cal, noise,
+       hd3, impulse, idd and the model include its extracted netlist and say so with each figure.
+     - Pending: core-layout, analog-config.
+
+Checked and found sound in the plan: the decision polarity and the 43.05%, 0.403 per radian and 1.26ε
+figures; the cross-coupled pairs, which cannot latch because each side's tail forces equal currents;
+transmission gates passing taps near VDDA; noise, current and area estimates.
