@@ -28,9 +28,8 @@ Findings
        the core's own step at exactly the band's cutoff.
      - core_step, typical: the fraction of travel at the sample instant is 0.4625, 0.4641, 0.4662,
        0.4728 and 0.5259 for steps of 10, 40, 60, 100 and 300 mV. From 10 to 60 mV it moves by 0.0037,
-       0.5% of cutoff; at 300 mV by 0.063, 8%. trial_history, typical (40 mV step): a code-32 trial
-       after a trial at code 16 reads as -1.7% of cutoff, after code 48 as +1.3%, against a trial
-       after code 32. This exceeds the 1.0% budget for extreme histories; the search's last trials
+       0.5% of cutoff; at 300 mV by 0.063, 8%. trial_history, typical: a code-32 trial after a trial
+       at code 16 reads as -1.75% of cutoff, after code 48 as +1.33%, against a trial after code 32. This exceeds the 1.0% budget for extreme histories; the search's last trials
        follow codes within a few steps, where the effect is a tenth of that. Rows cal_error and
        function_typical.
    * - R2
@@ -48,17 +47,18 @@ Findings
      - Offset trim through the filter before the search, both inputs on LO, by a 6-bit trim DAC in
        the comparator, 0.7 mV a step.
      - comparator_trim, every corner: -21.7 to +23.1 mV (typical), -20.9 to +22.9 mV (slow),
-       steps of 0.69 to 0.73 mV, monotonic. cal_offset, typical: whole-circuit calibration with about
-       19 mV built into the core by a widened follower, each sign. The first run, with a 0.48 mV step
-       and a 23 mV offset, railed the trim and missed by -23% (doc/design_notes.rst). The mismatch row
-       is not built yet.
+       steps of 0.69 to 0.73 mV, monotonic. cal_offset, typical: with +18.7 mV and -18.7 mV built
+       into the core by a widened follower (2.9 sigma), the trim settles at codes 56 and 4 and the
+       calibrated error is -1.63% and +1.21%, against +0.64% with none. The first run, with a
+       0.48 mV step and a 23 mV offset, railed the trim and missed by -23% (doc/design_notes.rst).
+       The mismatch row is not built yet.
    * - R4
      - serious
      - The output load is part of C3, and the comparator is on during the search and off during use.
      - One rated load, 0.50 ± 0.03 pF per side, in every bench. The comparator's input capacitance
        changes by less than 3 fF per side, 0.3% of C3.
-     - cal, typical, at 0.47 and 0.53 pF (``signoff sim ... cal --at load=``): +1.13% and +2.09%,
-       against +1.61% at 0.50 pF, all at code 35. comparator_cin: 0.69 fF on and 3.43 fF off per side
+     - cal, typical, at 0.47 and 0.53 pF (``signoff sim ... cal --at load=``, 40 mV step): +1.13%
+       and +2.09%, against +1.61% at 0.50 pF, all at code 35. comparator_cin: 0.69 fF on and 3.43 fF off per side
        at typical (0.68 and 3.58 at slow, 0.71 and 3.51 at fast).
    * - R5
      - serious
@@ -71,7 +71,7 @@ Findings
      - The code span is tight against the spread of process, temperature and capacitors.
      - Base of 56 units (0.64 to 1.35 of mid-code current); band ratios set from the core at typical.
      - cal: the start code misses by -1.7%, +6.3% and -5.5% at typical, slow and fast, and the search
-       finds codes 35, 25 and 39. The crossing runs (hot with cap wcs, cold with cap bcs, 3.0 V hot,
+       finds codes 34, 25 and 40. The crossing runs (hot with cap wcs, cold with cap bcs, 3.0 V hot,
        3.6 V cold) are not run yet. The bias reference diode (2 um by 2 um) makes 6% sigma of
        absolute current under mismatch (tune_dac_dc, 10 samples), which the mismatch step must close.
    * - R7
@@ -118,7 +118,7 @@ Findings
      - The 5 MHz band can miss 5% while every 1 MHz row passes.
      - Fixed: the idd bench also prints the 5 MHz cutoff error, held to ±5% by the row
        cal_error_5mhz at every corner. ``make cal-bands`` records every band at every corner.
-     - Row cal_error_5mhz: +3.6% (typical), +3.1% (slow), +2.5% (fast) before the step was widened.
+     - Row cal_error_5mhz (idd bench): +1.3% at typical, +3.1% at slow, +3.3% at fast.
    * - S4
      - serious
      - An ADC whose sampling capacitor is disconnected during calibration halves C3's load, and the
