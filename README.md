@@ -25,28 +25,29 @@ body effect and fit a 3.0 V supply at -40 C.
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet) in the 1 MHz band, from
-`signoff run signoff/gemsaf.toml` unless the run is named. The corners are typical (tt, 3.3 V,
-27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors wcs) and fast (ff, 3.6 V, 85 C, bcs).
+All figures come from the schematic (no block is drawn yet), from one run of
+`signoff run signoff/gemsaf.toml` as `.ci/run` calls it, in the 1 MHz band unless the row names
+another. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors
+wcs) and fast (ff, 3.6 V, 85 C, bcs).
 
 | Figure | Specification | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Cutoff error after calibration | within ±5% | +1.6% | -0.1% | +1.4% | cal |
-| Cutoff error at the start code (reported) | | -1.7% | +6.3% | -5.5% | cal |
+| Cutoff error after calibration | within ±5% | +0.64% | -0.12% | +2.40% | cal |
+| Cutoff error at the start code (reported) | | -1.67% | +6.26% | -5.54% | cal |
 | Clock cycles from reset release to DONE | at most 256 | 250 | 250 | 250 | cal |
-| Input noise, 10 kHz to 1 MHz | at most 250 uVrms | 91 uVrms | | | noise |
-| HD3, 300 mVpp differential at 200 kHz | at most -45 dBc | -59.5 dBc | | | hd3 |
-| Attenuation at 5 MHz | at least 35 dB | 41.6 dB | 41.4 dB | 42.3 dB | cal |
-| Passband peaking | at most 1 dB | 0.004 dB | 0.04 dB | 0.00 dB | cal |
-| VDDA current, 5 MHz band, comparator off | at most 60 uA at typical | 22.5 uA | | 22.4 uA | idd |
-| Cutoff error after calibration, 5 MHz band | within ±5% | +3.6% | | +2.5% | idd |
-| Late ringing over peak, codes 0 and 63 | at most 0.01 | below 1e-6 | below 1e-6 | below 1e-6 | impulse |
-| Cross-corner: calibrated cutoff error with mismatch | within ±6% | pending | | | mismatch |
+| Input noise, 10 kHz to 1 MHz | at most 250 uVrms | 89.9 uVrms | 75.7 uVrms | 102.8 uVrms | noise |
+| HD3, 300 mVpp differential at 200 kHz | at most -45 dBc | -59.2 dBc | -55.0 dBc | -63.6 dBc | hd3 |
+| Attenuation at 5 MHz | at least 35 dB | 41.8 dB | 41.4 dB | 42.0 dB | cal |
+| Passband peaking | at most 1 dB | 0.004 dB | 0.043 dB | 0.000 dB | cal |
+| VDDA current, 5 MHz band, comparator off | at most 60 uA at typical | 22.1 uA | | | idd |
+| Cutoff error after calibration, 5 MHz band | within ±5% | +1.29% | +3.08% | +3.25% | idd |
+| Late ringing over peak, codes 0 and 63 | at most 0.01 | 2.8e-8 | 2.1e-11 | 3.7e-7 | impulse |
+| Calibrated cutoff error with mismatch, 20 samples | within ±6% | pending | | | mismatch |
 | Model against the extracted core | within ±3% | pending | | | model |
 
-Blank cells are in `signoff/pending` or not yet run at that corner outside CI; CI prints every figure
-at every corner in its sign-off report. The mismatch, model, logic-bench, reset-test and flow rows are
-not built yet and are listed in `signoff/pending`.
+The stretch row (calibrated error within ±2%) is met at typical and slow and missed at fast by
+0.4%. The mismatch, model, logic-bench, reset-test and flow rows are not built yet and stand in
+`signoff/pending`, which CI prints.
 
 ## Using the IP
 
