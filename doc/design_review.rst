@@ -25,7 +25,9 @@ Findings
      - A 0.3 V calibration step is ten times n·UT, so the followers slew and the crossing at the
        sample instant no longer marks the cutoff.
      - Anti-phase differential step of 60 mV with the common mode held. The tap fraction comes from
-       the core's own step at exactly the band's cutoff.
+       the core's own step at exactly the band's cutoff, less the release and comparator delays
+       (about 5.6 ns in the 1 MHz band, 4.7 ns in the 5 MHz band): f = 0.4662 - 5.6 x 0.00251 = 0.452
+       and f5 = 0.4610 - 4.7 x 0.01267 = 0.401 (core_step, typical, bands 1 MHz and 5 MHz).
      - core_step, typical: the fraction of travel at the sample instant is 0.4625, 0.4641, 0.4662,
        0.4728 and 0.5259 for steps of 10, 40, 60, 100 and 300 mV. From 10 to 60 mV it moves by 0.0037,
        0.5% of cutoff; at 300 mV by 0.063, 8%. trial_history, typical: a code-32 trial after a trial

@@ -1,38 +1,4 @@
 // Gemsaf calibration logic
-//
-// Offset trim of the comparator, then a six-trial successive-approximation
-// search of the tuning code. All flops take the rising edge of clk (16 MHz)
-// and reset asynchronously on rst_n low.
-//
-// Timing, counted in rising clk edges after rst_n rises (edge 1 is the first):
-//
-//   zero, cal, comp_en   rise with rst_n itself (AND with rst_n), so the
-//                        window W0 runs from the release to edge W0
-//   bias settling        release to edge W0-36
-//   trim trial k = 0..5  runs from edge A = W0-36+6k to edge A+6. Its bit,
-//                        5-k, is set at edge A+1 (trial 0: since reset);
-//                        comp is captured at edge A+6, and the bit is kept
-//                        or cleared at edge A+7, when the next bit is set.
-//   zero falls           edge W0, the last trim sample
-//   search trial j       rest from edge R = W0+j(S+T), when step falls. Its
-//                        bit, 5-j, is set at edge R+1 (trial 0: since reset)
-//                        with the previous trial's decision, so the code
-//                        moves once a trial. step rises at edge R+S (the
-//                        release); comp is captured and step falls at edge
-//                        R+S+T, exactly T edges after the release.
-//   half                 edge W0+6(S+T)+1, with the last decision
-//   done                 edge W0+6(S+T)+2; cal and comp_en fall with it
-//
-// The flop that captures comp may go metastable, since comp is
-// asynchronous; its value is used only one cycle later.
-//
-// BAND must hold still from the release until done.
-//
-// | band | T  | S   | W0  | done at edge |
-// | 00   | 50 | 270 | 560 | 2482         |
-// | 01   | 10 | 54  | 112 | 498          |
-// | 10   | 5  | 27  | 56  | 250          |
-// | 11   | 1  | 6   | 56  | 100          |
 
 `timescale 1ns / 1ps
 
@@ -90,6 +56,36 @@ module gemsaf_cal (
     assign done    = done_q;
 
     // Sequencer
+    // Timing, counted in rising clk edges after rst_n rises (edge 1 is the first):
+    //
+    //   zero, cal, comp_en   rise with rst_n itself (AND with rst_n), so the
+    //                        window W0 runs from the release to edge W0
+    //   bias settling        release to edge W0-36
+    //   trim trial k = 0..5  runs from edge A = W0-36+6k to edge A+6. Its bit,
+    //                        5-k, is set at edge A+1 (trial 0: since reset);
+    //                        comp is captured at edge A+6, and the bit is kept
+    //                        or cleared at edge A+7, when the next bit is set.
+    //   zero falls           edge W0, the last trim sample
+    //   search trial j       rest from edge R = W0+j(S+T), when step falls. Its
+    //                        bit, 5-j, is set at edge R+1 (trial 0: since reset)
+    //                        with the previous trial's decision, so the code
+    //                        moves once a trial. step rises at edge R+S (the
+    //                        release); comp is captured and step falls at edge
+    //                        R+S+T, exactly T edges after the release.
+    //   half                 edge W0+6(S+T)+1, with the last decision
+    //   done                 edge W0+6(S+T)+2; cal and comp_en fall with it
+    //
+    // The flop that captures comp may go metastable, since comp is
+    // asynchronous; its value is used only one cycle later.
+    //
+    // BAND must hold still from the release until done.
+    //
+    // | band | T  | S   | W0  | done at edge |
+    // | 00   | 50 | 270 | 560 | 2482         |
+    // | 01   | 10 | 54  | 112 | 498          |
+    // | 10   | 5  | 27  | 56  | 250          |
+    // | 11   | 1  | 6   | 56  | 100          |
+    //
     // A trial's end edge is timer == length-1, since timer holds the count of
     // edges since the trial began, less one.
     always_ff @(posedge clk or negedge rst_n) begin
