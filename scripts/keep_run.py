@@ -5,14 +5,24 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice
+
+FIGURES = {"cal": ["code", "fc_hz", "error_pct"], "noise": ["code", "in_uvrms"], "hd3": ["code", "hd3_dbc"]}
+
 
 def main(bench, build, keep):
     build, keep = Path(build), Path(keep)
     logs = sorted(build.glob("spec/%s/*/command.log" % bench))
     if not logs:
         sys.exit("keep_run: no %s run under %s" % (bench, build))
+    try:
+        figures = spice.values(logs[0].read_text(), FIGURES[bench])
+    except spice.SimulationError as error:
+        sys.exit("keep_run: the %s bench gave no result (%s), see %s" % (bench, error, logs[0]))
     keep.mkdir(parents=True, exist_ok=True)
     shutil.copy(logs[0], keep / "figures.txt")
+    print(", ".join("%s %g" % item for item in figures.items()))
     print("figures kept in %s" % (keep / "figures.txt"))
 
     # the calibrated sweep, as CSV for make f3db
