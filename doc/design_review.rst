@@ -120,7 +120,8 @@ Findings
      - The 5 MHz band can miss 5% while every 1 MHz row passes.
      - Fixed: the idd bench also prints the 5 MHz cutoff error, held to ±5% by the row
        cal_error_5mhz at every corner. ``make cal-bands`` records every band at every corner.
-     - Row cal_error_5mhz (idd bench): +1.3% at typical, +3.1% at slow, +3.3% at fast.
+     - Row cal_error_5mhz (idd bench): +1.3% at typical, +3.1% at slow, +3.3% at fast. Every band
+       at every corner by ``make cal``, below.
    * - S4
      - serious
      - An ADC whose sampling capacitor is disconnected during calibration halves C3's load, and the
@@ -134,6 +135,40 @@ Findings
      - Not built yet: once the core is drawn, it gets a configuration of kind analog, and cal, noise,
        hd3, impulse, idd and the model include its extracted netlist and say so with each figure.
      - Pending: core-layout, analog-config.
+
+Calibration in every band
+-------------------------
+
+``make cal`` in each band at each corner, whole circuit from power-up, cutoff error after calibration
+from the .ac sweep at the code found. The 100 kHz band is specified from 0 to 70 C, so its slow run
+is at 0 C; it was also run at 85 C (fast) and 70 C (typical).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Typical
+     - Slow
+     - Fast
+   * - 100 kHz
+     - -1.71% (27 C), -1.00% (70 C)
+     - -3.13% (0 C)
+     - +0.45% (85 C)
+   * - 500 kHz
+     - -2.24%
+     - -1.08%
+     - +1.22%
+   * - 1 MHz
+     - +0.64%
+     - -0.12%
+     - +2.40%
+   * - 5 MHz
+     - +1.29%
+     - +3.08%
+     - +3.25%
+
+At -40 C the 100 kHz band's run did not finish within 20 minutes; that temperature lies outside the
+band's specified range.
 
 Checked and found sound in the plan: the decision polarity and the 43.05%, 0.403 per radian and 1.26ε
 figures; the cross-coupled pairs, which cannot latch because each side's tail forces equal currents;

@@ -52,14 +52,15 @@ def header(corner, load_pf=LOAD_PF, klu=False):
 
     KLU runs the cold corner's transients three times faster than the default solver, whose
     pivoting then dominates each iteration. It fails this circuit's operating point and breaks
-    .noise, so only decks that start from a supply ramp use it.
+    .noise, so only decks that start from a supply ramp use it. The raised iteration limits let
+    the cold corner's operating points converge past the isolbox diodes.
     """
     lines = ["* Gemsaf whole circuit at %s" % corner["corner"],
              ".include %s" % corner["header"],
              ".include %s" % corner["netlist"]]
     lines += [".include %s" % (ROOT / parent) for parent in PARENTS]
     lines += [".param vdd=%g vlogic=%g load=%gp" % (corner["vdd"], corner["vlogic"], load_pf),
-              ".option method=gear reltol=1e-4 noopiter" + (" klu" if klu else "")]
+              ".option method=gear reltol=1e-4 noopiter itl1=1000 itl6=1000" + (" klu" if klu else "")]
     return "\n".join(lines) + "\n"
 
 
