@@ -65,9 +65,11 @@ blocks: rtl
 	done
 
 # calibration in every band at every corner, kept under run/cal
+# The 100 kHz band is specified from 0 to 70 C, so its slow and fast runs take those ends.
 cal-bands: rtl
 	@for corner in $(CORNERS); do for band in $(BANDS); do \
-		$(MAKE) --no-print-directory cal CORNER=$$corner BAND=$$band || exit 1; \
+		temp=$$(case "$$band-$$corner" in 100KHZ-slow) echo 0;; 100KHZ-fast) echo 70;; esac); \
+		$(MAKE) --no-print-directory cal CORNER=$$corner BAND=$$band TEMP=$$temp || exit 1; \
 	done; done
 
 # cutoff of one saved sweep

@@ -141,7 +141,8 @@ Calibration in every band
 
 ``make cal`` in each band at each corner, whole circuit from power-up, cutoff error after calibration
 from the .ac sweep at the code found. The 100 kHz band is specified from 0 to 70 C, so its slow run
-is at 0 C; it was also run at 85 C (fast) and 70 C (typical).
+is at 0 C (``make cal-bands`` runs the fast corner at 70 C); it was also run at 85 C (fast) and 70 C
+(typical).
 
 .. list-table::
    :header-rows: 1

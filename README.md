@@ -46,7 +46,8 @@ wcs) and fast (ff, 3.6 V, 85 C, bcs).
 | Model against the extracted core | within ±3% | pending | | | model |
 
 The stretch row (calibrated error within ±2%) is met at typical and slow and missed at fast by
-0.4%. The mismatch, model, logic-bench, reset-test and flow rows are not built yet and stand in
+0.4%. The calibrated error of every band at every corner, from `make cal` runs on the schematic, is
+in doc/design_review.rst: within -3.2% to +3.3% throughout. The mismatch, model, logic-bench, reset-test and flow rows are not built yet and stand in
 `signoff/pending`, which CI prints.
 
 ## Using the IP
@@ -96,7 +97,7 @@ Run the tests:
 `make noise` and `make hd3` take the same arguments. `make f3db CSV=run/ac.csv` prints the cutoff of
 one saved sweep (each `make cal` saves its calibrated sweep there). `make review` records the
 design-review runs, `make blocks` runs every block bench at every corner, and `make cal-bands` runs
-the calibration in every band at every corner. `.ci/run` installs what CI needs, builds the logic,
+the calibration in every band at every corner (the 100 kHz band at 0 C and 70 C at the slow and fast corners, the ends of its specified range). `.ci/run` installs what CI needs, builds the logic,
 runs the tests and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Layout of the repository
