@@ -19,12 +19,11 @@ Vinn inn_src 0 pwl(0 0 1u {0.9*vdd})
 Rinp inp_src inp_pin 1k
 Rinn inn_src inn_pin 1k
 """
-BAND_TIMING = {0: (50, 270), 1: (10, 54), 2: (5, 27), 3: (1, 6)}
 
 
 def states(band, first_code):
     """A trial at first_code, then one at the trial code, with the logic's edge timing."""
-    cycles, rest = BAND_TIMING[band]
+    cycles, rest, _ = gb.BAND_TIMING[band]
     period = gb.CLOCK_NS
     level = lambda code, step: gb.logic_levels(code, 0, band, 1, 0, step, 1, 32)
     release = FIRST_RELEASE_NS

@@ -10,7 +10,9 @@ ROOT = spice.ROOT
 CLOCK_HZ = 16e6
 CLOCK_NS = 1e9 / CLOCK_HZ
 BANDS = {0: ("100KHZ", 100e3), 1: ("500KHZ", 500e3), 2: ("1MHZ", 1e6), 3: ("5MHZ", 5e6)}
-CYCLES_TO_DONE = {0: 2482, 1: 498, 2: 250, 3: 100}
+# cycles from release to sample, rest cycles before each release, start window, as the logic runs them
+BAND_TIMING = {0: (50, 270, 560), 1: (10, 54, 112), 2: (5, 27, 56), 3: (1, 6, 56)}
+CYCLES_TO_DONE = {band: start + 6 * (cycles + rest) + 2 for band, (cycles, rest, start) in BAND_TIMING.items()}
 PARENTS = ["circuits/input_select.sp", "circuits/wire_loads.sp", "circuits/gemsaf_analog.sp"]
 LOAD_PF = 0.50
 RESET_RELEASE_US = 6.03125
@@ -160,8 +162,8 @@ def read_calibration(folder, vlogic):
     if data.ndim != 2 or data.shape[1] != 2 * len(RECORD.split()) or len(data) < 100:
         raise spice.SimulationError("calibration record %s is garbled" % path)
     time = data[:, 0]
-    clk, rst, done, outp, outn = (data[:, 2 * k + 1] for k in range(5))
-    bits = [data[:, 2 * k + 1] for k in range(5, 18)]
+    column = {name[2:-1]: data[:, 2 * k + 1] for k, name in enumerate(RECORD.split())}
+    clk, rst, done, outp, outn = (column[name] for name in ("clk", "rst_n", "done", "outp", "outn"))
     threshold = vlogic / 2
     released = np.nonzero(rst > threshold)[0]
     if not len(released):
@@ -174,15 +176,14 @@ def read_calibration(folder, vlogic):
     rising = np.nonzero((clk[:-1] < threshold) & (clk[1:] >= threshold))[0] + 1
     edges = time[rising]
     cycles = int(np.count_nonzero((edges > t_release) & (edges <= t_done)))
-    last = -1
-    code = sum((1 << (5 - k)) for k in range(6) if bits[k][last] > threshold)
-    half = int(bits[6][last] > threshold)
-    trim = sum((1 << (5 - k)) for k in range(6) if bits[7 + k][last] > threshold)
+    high = lambda name: int(column[name][-1] > threshold)
+    code = sum(high("code%d" % bit) << bit for bit in range(6))
+    trim = sum(high("trim%d" % bit) << bit for bit in range(6))
     window = (time >= t_release) & (time <= t_done)
     tail_vds = float(min(outp[window].min(), outn[window].min()))
-    wells = [outp[last], outn[last]]
-    final = dict(zip(WELL_NODES, [data[last, 2 * k + 1] for k in range(21, 25)] + wells))
-    return {"code": code, "half": half, "trim": trim, "cycles": cycles, "final": final, "t_done": t_done, "tail_vds_min_v": tail_vds}
+    final = {node: float(column[node][-1]) for node in WELL_NODES}
+    return {"code": code, "half": high("half"), "trim": trim, "cycles": cycles, "final": final, "t_done": t_done,
+            "tail_vds_min_v": tail_vds}
 
 
 def static_logic(code, half, band, cal=0, zero=0, step=0, comp_en=0, trim=32, ramp=False):
