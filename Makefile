@@ -14,9 +14,9 @@ run_name = $(CORNER)_$(run_temp)C_$(BAND)
 REVIEW_BENCHES := core_step trial_history cal_offset comparator_delay comparator_cin comparator_trim
 BLOCK_BENCHES := comparator_delay comparator_trim comparator_cin level_shift bias_op tune_dac_dc divider_dc input_select_tran logic_harness
 
-.PHONY: all rtl cal noise hd3 f3db test check-args clean review blocks cal-bands layout drc lvs-core pex pex-ac mismatch-benches dac-loop
+.PHONY: all rtl cal noise hd3 f3db test check-args clean review blocks cal-bands layout drc lvs-core pex pex-ac mismatch-benches dac-loop model model-sweep reset-test flow
 
-all: rtl pex
+all: rtl pex model
 
 # logic for d_cosim
 rtl: build/rtl/gemsaf_cal.vvp
@@ -83,6 +83,44 @@ pex-ac: pex
 	extracted=$$(sed -n 's/^fc_hz = \([0-9.e+-]*\)$$/\1/p' build/pex/ac/run.log); \
 	test -n "$$schematic" -a -n "$$extracted" || { echo "pex-ac: a cutoff measure failed" >&2; exit 1; }; \
 	python3 -c "import sys; s, e = map(float, sys.argv[1:]); print(f'pex-ac: cutoff {s / 1e6:.4f} MHz schematic, {e / 1e6:.4f} MHz extracted, {100 * (e / s - 1):+.2f}%')" $$schematic $$extracted
+
+# behavioural model
+MODEL_OSDI := build/model/gemsaf_filter.osdi
+
+# compiled from source, never committed
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/gemsaf_filter.va
+	@echo "model: compiling $<"
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# the model in every band at every corner, kept under run/model/sweep
+# signoff judges model_agreement in the 1 MHz band only, so each run is judged by its own figures.
+# The 100 kHz band is specified from 0 to 70 C, so its slow and fast runs take those ends.
+MODEL_CORNERS := typical slow fast
+MODEL_BANDS := 0 1 2 3
+
+model-sweep: model
+	@mkdir -p run/model/sweep build/model-sweep
+	@rm -f run/model/sweep/summary.txt
+	@for corner in $(MODEL_CORNERS); do for band in $(MODEL_BANDS); do \
+		temp=$$(case "$$band-$$corner" in 0-slow) echo 0;; 0-fast) echo 70;; *-typical) echo 27;; *-slow) echo -40;; *) echo 85;; esac); \
+		name=$${corner}_band$${band}_$${temp}C; \
+		echo "model-sweep: $$corner corner, band $$band, $$temp C"; \
+		signoff sim signoff/gemsaf.toml model --corner $$corner --at temp=$$temp --at band=$$band \
+			--out build/model-sweep/$$name > run/model/sweep/$$name.txt 2>&1; \
+		line=$$(grep "^model $$corner" run/model/sweep/$$name.txt | grep "error_pct="); \
+		test -n "$$line" || { echo "model-sweep: $$name gave no figures, see run/model/sweep/$$name.txt" >&2; exit 1; }; \
+		echo "$$name: $$line" | tee -a run/model/sweep/summary.txt; \
+	done; done
+
+# logic: the Icarus reset test and the stock OpenROAD flow
+reset-test: rtl
+	sh tests/logic/run_reset.sh
+
+flow:
+	python3 flow/run_flow.py
 
 # argument checks, before anything is written
 check-args:

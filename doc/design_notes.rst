@@ -263,3 +263,27 @@ Once the core's cell named its extracted netlist, the planted ladder fault patch
 schematic, and signoff refused the unchanged extraction as no extraction of the patched cell, so the
 fault gave no value. Its entry now rebuilds the extraction (``make pex``), which takes its devices
 from the patched schematic.
+
+Comparator trim table under the model bench
+-------------------------------------------
+
+The model bench first ran the comparator_trim deck under the whole-circuit header, whose
+``noopiter`` option made every operating point of the bisection fail at the slow corner (gmin and
+source stepping failed on nref). The plain decks that the model bench runs now get the kit and cell
+includes alone, as signoff gives them, and choose their own options.
+
+Hold repair in the logic flow
+-----------------------------
+
+The first run of the logic through the stock flow stopped at clock tree synthesis with RSZ-0060
+(max buffer count) after 101 hold buffers, still 0.225 ns short. The SDC's 0.5 ns clock uncertainty
+applied to hold as well as setup. The uncertainty is now 0.5 ns for setup and 0.05 ns for hold, with
+a hold margin of 0.1 ns, and the flow closes with 0.13 ns of hold slack at the fast corner.
+
+Comparator read at the sample edge
+----------------------------------
+
+The logic bench first read the comparator 2 ns before each sample edge, and in the 1 MHz band it
+failed the last search decision, because the comparator crossed within those 2 ns at a code next to
+the threshold. The bench now reads it 1 ns before and after each edge and accepts either decision
+when the two differ, as a real flop may take either.

@@ -48,14 +48,19 @@ capacitors wcs) and fast (ff, 3.6 V, 85 C, bcs).
 | Overload recovery, 1 V for 2 us, codes 0 and 63 | at most 20 periods | 4.75 | 5.33 | 4.24 | overload |
 | Calibrated error with mismatch, 20 samples at typical | within ±6% | -1.66% to +1.34% | | | cal |
 | Offset of core plus comparator before trim, 20 samples | within the trim's ±22 mV | -9.3 to +9.9 mV | | | offset_sample |
-| Model against the extracted core | within ±3% | pending | | | model |
+| Model against the extracted core | within ±3% | -1.13% | -1.26% | -1.01% | model |
+| Calibrated error on the model, 20 mismatch samples | within ±6% | -0.20% to +2.41% | | | mismatch |
+| Outputs unknown after reset, Icarus, every band | 0 | 0 | | | reset |
+| Logic routing violations, stock OpenROAD flow | 0 | 0 | | | flow |
+| Logic setup / hold slack at 16 MHz, 5% derate | at least 0 ns | | 17.29 / 0.373 ns | 17.85 / 0.128 ns | flow |
 
 The crossings kept as rows calibrate at ss, 3.0 V, 85 C (code 54, -0.55% in the 1 MHz band; +2.21%
 in the 5 MHz band) and at ff, 3.6 V, -40 C (code 5, +1.14%; -1.54%). The stretch row (±2%) is met at
 typical and fast and missed at slow (-2.57%), where the search ends one code low at a coarse part of
 the range. The other crossings, run once outside CI, are in doc/design_review.rst. The mismatch row
-on the model, the model's agreement, the logic bench, the reset test and the flow rows stand in
-`signoff/pending`, which CI prints.
+The model, mismatch, reset and flow rows come from `signoff sim` runs of those benches on the same
+circuits (the model and mismatch benches on the extracted core, typical, slow and fast), made before
+the CI run and not part of it. The logic bench stands in `signoff/pending`, which CI prints.
 
 ## Using the IP
 
@@ -91,7 +96,8 @@ release and DONE.
 
 ## Set-up
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with its d_cosim code model, Icarus Verilog,
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with its d_cosim code model, OpenVAF, KLayout with
+its Python module (`PYTHON_EXE`), Magic, OpenROAD-flow-scripts under `FLOW_HOME`, Icarus Verilog,
 Python 3 with numpy, scipy and pytest, and the `signoff` command. `signoff` is the project's
 sign-off: only its last line SIGNOFF PASS is signed off.
 
@@ -137,9 +143,20 @@ alone; every whole-circuit bench simulates the extracted core and prints which b
 
 ![Drawn core](doc/core_layout.png)
 
+## Model and logic
+
+`make model` compiles model/gemsaf_filter.va, the ladder's state equations in Verilog-A, with
+OpenVAF into build/model/. The model bench takes the core's gm against tail current, its node
+capacitances and output conductance, and the comparator's trim table from block simulations at the
+same corner, runs the offset trim and the search on the model, and compares the model's cutoff with
+the extracted core's at the code found. The mismatch bench does the same for each mismatch sample,
+with that sample's offset and gm. `make model-sweep` runs the model in every band at every corner.
+`make reset-test` runs the Icarus reset test of the logic, and `make flow` the kit's stock OpenROAD
+flow on it at 16 MHz with a 5% derate.
+
 ## Not built yet
 
-The Verilog-A model and its parameter benches, the mismatch row on the model, the logic's
-self-checking bench and reset test, the OpenROAD flow of the logic, the datasheet, and the model and
-logic faults. `make model-sweep` does not exist yet. Each is a row of `signoff/pending`, which also
-lists what signoff cannot check (the core's LVS, for which `make lvs-core` stands in).
+The datasheet, the logic bench on the model (it runs on a behavioural stand-in today, and the model
+has no tuning input yet) and the logic fault's sign-off entry. Each is a row of `signoff/pending`,
+which also lists what signoff cannot check (the core's LVS, for which `make lvs-core` stands in) and
+the model sweep, whose results are not recorded yet.

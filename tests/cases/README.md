@@ -17,3 +17,5 @@ third-order Butterworth lowpass at 1 MHz, simulated by
 | empty.txt | nothing | load_ac fails: no data |
 | impulse_garbled.txt | an impulse record with a letter O in its fourth data line | impulse.ring fails: garbled |
 | overload_garbled.txt | an overload record with a letter O in its fourth data line | overload.recovery_periods fails: garbled |
+| model_comparator_trim.txt | comparator_trim output at typical (code thresholds and figures) | 64 thresholds, code 0 at -21.8556 mV |
+| model_comparator_trim_garbled.txt | the same with a letter O in the code 40 line | parse_trim_table fails |
