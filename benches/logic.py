@@ -8,31 +8,101 @@ DONE. The bench reads every logic output after each clock edge and comp before i
     timing   zero's fall, each search trial's release and sample edge, half and done
     search   six trials, bit order, each bit cleared on a high comp at its sample edge
     cycles   clock edges from the release to DONE, against gemsaf_bench.CYCLES_TO_DONE
-    code     the code found against the one that the model's own .ac cutoff calls for
+    model    the trim and code found against the model's own trials outside the logic, and the
+             model's .ac cutoff at the code found within the specification's 5%
 
-It prints each failed check, and failures, their count, for the logic_bench row. The filter comes
-from a wrapper subcircuit logic_filter (--filter FILE, by default benches/include/logic_filter.sp)
-with the ports of FILTER_PORTS below; its differential output outp, outn must be linear in v(step).
+It prints each failed check, and failures, their count, for the logic_bench row.
+
+The filter is the Verilog-A model (build/model/gemsaf_filter.osdi) with its parameters from block
+simulations at the bench's corner in each band, as the model bench takes them. A wrapper subcircuit
+written into the run folder stands in for the blocks around it: the tune_dac's tail current as a
+straight line through the five codes that the parameter runs measure, the input select's taps, and
+the comparator's threshold for each trim code from the comparator_trim deck, and the delay of the
+decision (level_up rise and comparator delay, as the model bench takes it).
 """
 import argparse
+import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import filter_model as fm
 import gemsaf_bench as gb
+import model_decks as md
 import spice
 
-FILTER = gb.ROOT / "benches/include/logic_filter.sp"
 FILTER_PORTS = ("step zero half code5 code4 code3 code2 code1 code0 band_sel3 band_sel2 band_sel1 band_sel0 "
                 "trim5 trim4 trim3 trim2 trim1 trim0 comp_en comp outp outn vlogic 0")
 OUTPUTS = gb.LOGIC_OUTPUTS + ["done"]
 RECORD = ["clk", "rst_n", "comp"] + OUTPUTS
 RELEASE_NS = 16.5 * gb.CLOCK_NS
-# The trim leaves up to half a trim step of offset, which moves a decision near its threshold by
-# up to one code, so the code found may differ from the .ac answer by one.
+# A decision within the record's step of its threshold may go either way, so the trim and the
+# code found may each differ by one from the model's own trials outside the logic.
+TRIM_TOLERANCE = 1
 CODE_TOLERANCE = 1
+# the specification's cutoff error after calibration
+CUTOFF_LIMIT_PCT = 5.0
+# logic level width of the wrapper's smooth switches
+SWITCH_V = 0.05
+
+
+def tail_law(tails):
+    """Tail current against code, a straight line through (code, current) pairs with half 0."""
+    codes = np.array(sorted(code for code, half in tails if half == 0), dtype=float)
+    if len(codes) < 2:
+        raise spice.SimulationError("the tail law needs the current at two codes or more")
+    currents = np.array([tails[(int(code), 0)] for code in codes])
+    slope, intercept = np.polyfit(codes, currents, 1)
+    if slope <= 0 or intercept <= 0:
+        raise spice.SimulationError("tail current %g A + %g A a code does not rise with the code" % (intercept, slope))
+    residual = float(np.max(np.abs((intercept + slope * codes) / currents - 1)) * 100)
+    return {"zero_a": float(intercept), "step_a": float(slope), "residual_pct": residual}
+
+
+def wrapper(parameters, law, thresholds, delay, taps, band, vdd):
+    """The logic_filter subcircuit: tail current from the code, taps from zero and step, comparator."""
+    level = lambda node: "0.5*(1 + tanh((v(%s) - v(vlogic)/2)/%g))" % (node, SWITCH_V)
+    code = " + ".join("%d*%s" % (2 ** k, level("code%d" % k)) for k in range(6))
+    trim = " + ".join("%d*%s" % (2 ** k, level("trim%d" % k)) for k in range(6))
+    table = ", ".join("%d, %.5f" % (k, thresholds[k]) for k in range(fm.TRIM_CODES))
+    high, low = ("bh5", "bl5") if band == 3 else ("bh", "bl")
+    card = fm.model_card(parameters, 0).split("\n")[1]
+    return f"""* Logic bench filter: the Verilog-A model and the blocks around it, {gb.BANDS[band][0]} band
+* Written by benches/logic.py for one run.
+
+.subckt logic_filter {FILTER_PORTS.rsplit(" ", 1)[0]} vss
+
+* tune_dac: tail current of this band's leg, none when the leg is off
+bcode code vss v={code} + 0.5*{level("half")}
+btune vss tune i={law["zero_a"]:.6e}*{level("band_sel%d" % band)} + {law["step_a"]:.6e}*v(code)*{level("band_sel%d" % band)}
+
+* input select: both inputs on lo during zero, else lo and {high} at rest, hi and {low} on step
+bzero zero_level vss v={level("zero")}
+bstep step_level vss v={level("step")}
+bsrcp srcp vss v={vdd:g}*({taps["lo"]:.6f} + (1 - v(zero_level))*v(step_level)*{taps["hi"] - taps["lo"]:.6f})
+bsrcn srcn vss v={vdd:g}*(v(zero_level)*{taps["lo"]:.6f} + (1 - v(zero_level))*({taps[high]:.6f} + v(step_level)*{taps[low] - taps[high]:.6f}))
+rinp srcp inp 1k
+rinn srcn inn 1k
+
+* filter model with the rated load in its card
+nfilter inp inn outp outn tune vss filter
+{card}
+
+* comparator: threshold in mV for each trim code, enabled by comp_en
+btrim trim vss v={trim}
+bthreshold threshold vss v=pwl(v(trim), {table})
+bcomp decision vss v=v(vlogic)*{level("comp_en")}*0.5*(1 + tanh((1000*(v(outp) - v(outn)) - v(threshold))/0.01))
+
+* decision delay: level_up rise and comparator delay, a matched line
+tdelay decision vss late vss z0=1k td={delay:.4e}
+rlate late vss 1k
+bdriver comp_src vss v=v(late)
+rcomp comp_src comp 1k
+ccomp comp vss 20f
+.ends logic_filter
+"""
 
 
 def search_deck(corner, band, filter_path):
@@ -64,6 +134,7 @@ Xlogic clk rst_n band1 band0 comp {outputs} vlogic 0 logic
 Xfilter {FILTER_PORTS} logic_filter
 
 .control
+pre_osdi {md.MODEL_OSDI}
 save {saved}
 tran 1n {stop_ns:g}n
 wrdata logic.txt {saved}
@@ -72,43 +143,23 @@ wrdata logic.txt {saved}
 """
 
 
-def cutoff_deck(corner, band, filter_path):
-    """The filter alone at every code, .ac from the step input, cutoff against the low-frequency gain."""
+def cutoff_deck(parameters, law, band, vcm):
+    """The model alone at the tail current of every code with half 0, cutoff from an .ac sweep."""
     fc = gb.BANDS[band][1]
-    bit = lambda on: "{vlogic}" if on else "0"
-    selects = "\n".join("Vband_sel%d band_sel%d 0 %s" % (k, k, bit(k == band)) for k in range(4))
-    codes = "\n".join("Vcode%d code%d 0 0" % (k, k) for k in range(6))
-    settings = "\n".join("alter vcode%d dc = $&level%d" % (k, k) for k in range(6))
-    levels = "\n".join("let level%d = %g * (floor(code / %d) - 2 * floor(code / %d))" % (k, corner["vlogic"], 2 ** k, 2 ** (k + 1))
-                       for k in range(6))
     return f"""* Gemsaf logic bench, model cutoff per code, {gb.BANDS[band][0]} band
-.include {corner["header"]}
-.include {corner["netlist"]}
-.include {filter_path}
-.param vlogic={corner["vlogic"]}
-
-* logic held: search phase, step input carries the .ac
-Vlogic vlogic 0 {{vlogic}}
-Vstep step 0 0 ac 1
-Vzero zero 0 0
-Vhalf half 0 0
-Vcomp_en comp_en 0 {{vlogic}}
-{selects}
-{codes}
-Vtrim5 trim5 0 {{vlogic}}
-Vtrim4 trim4 0 0
-Vtrim3 trim3 0 0
-Vtrim2 trim2 0 0
-Vtrim1 trim1 0 0
-Vtrim0 trim0 0 0
-Xfilter {FILTER_PORTS} logic_filter
-Rcomp comp 0 1meg
+Vinp srcp 0 dc {vcm:.6f} ac 0.5
+Vinn srcn 0 dc {vcm:.6f} ac 0.5 180
+Rinp srcp inp 1k
+Rinn srcn inn 1k
+Nfilter inp inn outp outn tune 0 filter
+{fm.model_card(parameters, law["zero_a"])}
 
 .control
+pre_osdi {md.MODEL_OSDI}
 let code = 0
 while code lt 64
-{levels}
-{settings}
+let current = {law["zero_a"]:.6e} + {law["step_a"]:.6e}*code
+alter itune dc = $&current
 ac dec 200 {fc / 20:g} {fc * 20:g}
 let gain = mag(v(outp) - v(outn))
 let reference = gain[0] / sqrt(2)
@@ -133,10 +184,22 @@ def read_cutoffs(output):
     return found
 
 
-def called_for(cutoffs, target):
-    """Code that the search should find: the highest whose cutoff is not above the target."""
-    slow = [code for code in range(64) if cutoffs[code] <= target]
-    return max(slow) if slow else 0
+def cutoff_at(cutoffs, code):
+    """The model's cutoff at a code with the half-LSB cell on, midway to the next code."""
+    upper = cutoffs[code + 1] if code < 63 else cutoffs[63] ** 2 / cutoffs[62]
+    return (cutoffs[code] + upper) / 2
+
+
+def model_decisions(folder, parameters, law, thresholds, delay, taps, band, vdd):
+    """Trim and code that the model's own decisions call for, trial by trial outside the logic."""
+    current = lambda code: law["zero_a"] + law["step_a"] * code
+    rest_mv = md.model_output_at_rest(folder, parameters, current(32), taps["lo"] * vdd)
+    trim = fm.trim_search(rest_mv, thresholds)
+    levels = fm.step_levels(taps, band, vdd)
+    t_sample = fm.sample_time(band) - delay
+    code, history = fm.code_search(lambda code: md.model_step(folder, parameters, current(code), levels, t_sample)
+                                   > thresholds[trim])
+    return {"trim": trim, "code": code, "history": history}
 
 
 def read_record(folder, vlogic):
@@ -168,7 +231,7 @@ def bits(after, stem, edge):
     return sum(int(after["%s%d" % (stem, k)][edge]) << k for k in range(6))
 
 
-def check_band(band, after, comp, expected_code):
+def check_band(band, after, comp, expected, cutoffs):
     """Failed checks of one band, as text."""
     failures = []
     fail = lambda text: failures.append("%s band: %s" % (gb.BANDS[band][0], text))
@@ -242,24 +305,31 @@ def check_band(band, after, comp, expected_code):
     if cycles != done_edge:
         fail("DONE after %d cycles, not %d" % (cycles, done_edge))
 
-    # the code that the model's cutoff calls for
-    if abs(code - expected_code) > CODE_TOLERANCE:
-        fail("code %d found, the model's cutoff calls for %d" % (code, expected_code))
-    print("logic bench: %s band: trim %d, code %d (model calls for %d), DONE after %d cycles, %d failed checks"
-          % (gb.BANDS[band][0], trim, code, expected_code, cycles, len(failures)), flush=True)
+    # trim and code that the model calls for, and the model's cutoff at the code found
+    if abs(trim - expected["trim"]) > TRIM_TOLERANCE:
+        fail("trim %d found, the model's decisions call for %d" % (trim, expected["trim"]))
+    if abs(code - expected["code"]) > CODE_TOLERANCE:
+        fail("code %d found, the model's decisions call for %d" % (code, expected["code"]))
+    target = gb.BANDS[band][1]
+    error_pct = 100 * (cutoff_at(cutoffs, code) / target - 1)
+    if abs(error_pct) > CUTOFF_LIMIT_PCT:
+        fail("the model's cutoff at code %d is %+.2f%% from the target" % (code, error_pct))
+    print("logic bench: %s band: trim %d (model %d), code %d (model %d), model cutoff %+.2f%%, DONE after %d cycles, "
+          "%d failed checks" % (gb.BANDS[band][0], trim, expected["trim"], code, expected["code"], error_pct, cycles,
+                                len(failures)), flush=True)
     return failures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--filter", type=Path, default=FILTER, help="file with the logic_filter wrapper")
     parser.add_argument("--bands", default="0,1,2,3", help="band indices to run")
     arguments = parser.parse_args()
     corner = spice.corner()
-    filter_path = arguments.filter.resolve()
-    if not filter_path.exists():
-        raise spice.SimulationError("the filter wrapper %s is missing" % filter_path)
-    print("logic bench: %s corner, filter %s" % (corner["corner"], filter_path), flush=True)
+    load_pf = gb.load_from_env(os.environ)
+    print("logic bench: %s corner, %g pF load" % (corner["corner"], load_pf), flush=True)
+    gb.say_views(corner)
+    md.check_model()
+    taps = fm.read_taps(gb.ROOT / "circuits/divider.sp")
 
     failures = []
     for band in (int(text) for text in arguments.bands.split(",")):
@@ -267,17 +337,33 @@ def main():
         folder = corner["dir"] / ("band%d" % band)
         folder.mkdir(parents=True, exist_ok=True)
 
+        # model parameters from block simulations, as the model bench takes them
+        print("logic bench: %s band: model parameters" % name, flush=True)
+        found = md.extract(corner, folder, band)
+        offset = found["offset"]
+        vos = (offset["offset_mv"] - offset["comparator_mv"] / found["gain"]) / 1000
+        parameters = fm.model_parameters(found["fit"], found["gain"], found["caps"], load_pf * 1e-12, found["vgs"], vos)
+        law = tail_law(found["tails"])
+        print("logic bench: %s band: tail %.4f uA + %.5f uA a code, worst residual %.2f%%"
+              % (name, law["zero_a"] * 1e6, law["step_a"] * 1e6, law["residual_pct"]), flush=True)
+        thresholds = md.Anchored(found["table"], offset["comparator_mv"])
+        filter_path = folder / "logic_filter.sp"
+        filter_path.write_text(wrapper(parameters, law, thresholds, found["delay_s"], taps, band, corner["vdd"]))
+
         # the model's cutoff at every code
         print("logic bench: %s band: model cutoff at every code" % name, flush=True)
-        cutoffs = read_cutoffs(spice.run(cutoff_deck(corner, band, filter_path), folder, "cutoff"))
-        expected = called_for(cutoffs, target)
+        cutoffs = read_cutoffs(spice.run(cutoff_deck(parameters, law, band, taps["lo"] * corner["vdd"]), folder, "cutoff"))
+
+        # trim and code that the model's own decisions call for
+        print("logic bench: %s band: the model's trim and search outside the logic" % name, flush=True)
+        expected = model_decisions(folder, parameters, law, thresholds, found["delay_s"], taps, band, corner["vdd"])
 
         # trim and search in d_cosim
         print("logic bench: %s band: trim and search in d_cosim" % name, flush=True)
         gb.place_logic(folder)
         spice.run(search_deck(corner, band, filter_path), folder, "search")
         after, comp = read_record(folder, corner["vlogic"])
-        failures += check_band(band, after, comp, expected)
+        failures += check_band(band, after, comp, expected, cutoffs)
 
     for text in failures:
         print("logic bench: FAIL %s" % text)

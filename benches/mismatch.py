@@ -35,7 +35,7 @@ def main():
     print("core_gm: %.3f uS at %.4f uA" % (sample["gm_us"], sample["tail_ua"]), flush=True)
     vos = (offset["offset_mv"] - offset["comparator_mv"] / found["gain"]) / 1000
     parameters = fm.model_parameters(fit, found["gain"], found["caps"], load_pf * 1e-12, found["vgs"], vos)
-    print("model card: " + fm.model_card(parameters, fit["i_ref"]), flush=True)
+    print("model card: " + fm.model_card(parameters, fit["i_ref"]).replace("\n", "; "), flush=True)
 
     # trim and search on the model
     result = md.calibrate_model(corner, folder, band, found, parameters, load_pf * 1e-12)

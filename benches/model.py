@@ -29,10 +29,15 @@ def main():
     offset = found["offset"]
     vos = (offset["offset_mv"] - offset["comparator_mv"] / found["gain"]) / 1000
     parameters = fm.model_parameters(found["fit"], found["gain"], found["caps"], load_pf * 1e-12, found["vgs"], vos)
-    print("model card: " + fm.model_card(parameters, found["fit"]["i_ref"]), flush=True)
+    print("model card: " + fm.model_card(parameters, found["fit"]["i_ref"]).replace("\n", "; "), flush=True)
 
     # trim and search on the model
     result = md.calibrate_model(corner, folder, band, found, parameters, load_pf * 1e-12)
+
+    # tuning range of the model, codes 0 and 63
+    vcm = fm.read_taps(gb.ROOT / "circuits/divider.sp")["lo"] * corner["vdd"]
+    range_hz = [md.model_cutoff(folder, parameters, found["tails"][(code, 0)], vcm) for code in (0, 63)]
+    print("model range: %.4g Hz at code 0, %.4g Hz at code 63" % tuple(range_hz), flush=True)
 
     # transistor core at the model's code
     print("transistor core: .ac at code %d, half %d" % (result["code"], result["half"]), flush=True)
@@ -44,6 +49,8 @@ def main():
     print("model_fc_hz = %.6g" % result["fc_hz"])
     print("transistor_fc_hz = %.6g" % fc_transistor)
     print("model_cal_error_pct = %.3f" % measure.cutoff_error_pct(result["fc_hz"], target))
+    print("model_fc_code0_hz = %.6g" % range_hz[0])
+    print("model_fc_code63_hz = %.6g" % range_hz[1])
     print("error_pct = %.3f" % (100 * (result["fc_hz"] / fc_transistor - 1)))
     print("run_s = %.0f" % (time.monotonic() - started))
 

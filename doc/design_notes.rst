@@ -287,3 +287,21 @@ The logic bench first read the comparator 2 ns before each sample edge, and in t
 failed the last search decision, because the comparator crossed within those 2 ns at a code next to
 the threshold. The bench now reads it 1 ns before and after each edge and accepts either decision
 when the two differ, as a real flop may take either.
+
+Model without the decision delay
+--------------------------------
+
+The first model calibrated the 5 MHz band nine codes low (code 19, -8.5% on the model at typical),
+while the circuit on transistors calibrated to -0.45%. The model read its output at the sample edge,
+but in the circuit the step reaches the taps one level_up rise after the logic's edge, and the
+decision reaches the logic one comparator delay after the output crosses: about 4 ns, 6% of the
+5 MHz band's 62.5 ns. The model now takes both delays from the comparator_delay and level_shift decks
+at its corner and reads its output that much earlier (code 26, -1.6% at typical).
+
+Tuning input on the model
+-------------------------
+
+The model took its tail current as a parameter, so within one transient the logic could not tune it,
+and the logic bench ran on a behavioural stand-in. The model now has a tune port whose current is each
+side's tail current, as the core's tail mirror takes it; the logic bench drives it from the code.
+

@@ -2,13 +2,13 @@
 
 `include "disciplines.vams"
 
-module gemsaf_filter(inp, inn, outp, outn, vss);
-    inout inp, inn, outp, outn, vss;
-    electrical inp, inn, outp, outn, vss;
+module gemsaf_filter(inp, inn, outp, outn, tune, vss);
+    inout inp, inn, outp, outn, tune, vss;
+    electrical inp, inn, outp, outn, tune, vss;
     electrical n1p, n1n, n2p, n2n;
 
-    // tuning
-    parameter real itail = 0.56e-6 from (0:inf);      // tail current per side
+    // tuning: the current driven into tune is each side's tail current
+    parameter real rtune = 1e3 from (0:inf);          // input resistance of tune
     parameter real i_ref = 0.56e-6 from (0:inf);      // current of the gm fit's reference point
     parameter real gm_ref = 14e-6 from (0:inf);       // follower gm at i_ref
     parameter real gm_exponent = 0.9 from (0:2];      // gm = gm_ref (itail/i_ref)^gm_exponent
@@ -24,10 +24,14 @@ module gemsaf_filter(inp, inn, outp, outn, vss);
     parameter real vgs = 0.6;                         // gate-source drop of each follower
     parameter real vos = 0.0;                         // input offset, inp against inn
 
-    real gm, gout;
+    real itail, gm, gout;
     real i1p, i1n, i2p, i2n, i3p, i3n;
 
     analog begin
+        // tail mirror input
+        I(tune, vss) <+ V(tune, vss) / rtune;
+        itail = max(V(tune, vss) / rtune, 1e-12);
+
         gm = gm_ref * pow(itail / i_ref, gm_exponent);
         gout = gout_fraction * gm;
 

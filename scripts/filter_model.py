@@ -128,9 +128,9 @@ def model_parameters(gm_fit, gain, capacitances, load_f, vgs, vos):
 
 
 def model_card(parameters, itail):
-    """A .model line for the compiled gemsaf_filter."""
-    values = dict(parameters, itail=itail)
-    return ".model filter gemsaf_filter " + " ".join("%s=%.6e" % (name, value) for name, value in sorted(values.items()))
+    """The tail current into the model's tune port, and a .model line for the compiled gemsaf_filter."""
+    values = " ".join("%s=%.6e" % (name, value) for name, value in sorted(parameters.items()))
+    return "Itune 0 tune dc %.6e\n.model filter gemsaf_filter %s" % (itail, values)
 
 
 def butterworth_cutoff(gm, c1):

@@ -282,7 +282,7 @@ Vinp srcp 0 dc {vcm:.6f}
 Vinn srcn 0 dc {vcm:.6f}
 Rinp srcp inp 1k
 Rinn srcn inn 1k
-Nfilter inp inn outp outn 0 filter
+Nfilter inp inn outp outn tune 0 filter
 {fm.model_card(parameters, itail)}
 """ + model_control('op\nlet output_mv = 1000*(v(outp) - v(outn))\necho "output_mv = $&output_mv"')
     return spice.values(spice.run(deck, folder, "model_rest"), ["output_mv"])["output_mv"]
@@ -299,7 +299,7 @@ Vinp srcp 0 pwl(0 {rest_p:.6f} {start:g} {rest_p:.6f} {start + edge:g} {step_p:.
 Vinn srcn 0 pwl(0 {rest_n:.6f} {start:g} {rest_n:.6f} {start + edge:g} {step_n:.6f})
 Rinp srcp inp 1k
 Rinn srcn inn 1k
-Nfilter inp inn outp outn 0 filter
+Nfilter inp inn outp outn tune 0 filter
 {fm.model_card(parameters, itail)}
 """ + model_control(f"tran {t_sample / 2000:g} {stop:g} 0 {t_sample / 2000:g}\n"
                     "let difference = 1000*(v(outp) - v(outn))\n"
@@ -315,7 +315,7 @@ Vinp srcp 0 dc {vcm:.6f} ac 0.5
 Vinn srcn 0 dc {vcm:.6f} ac 0.5 180
 Rinp srcp inp 1k
 Rinn srcn inn 1k
-Nfilter inp inn outp outn 0 filter
+Nfilter inp inn outp outn tune 0 filter
 {fm.model_card(parameters, itail)}
 """ + model_control("op\nac dec 40 10k 50meg\nlet gain = mag(v(outp) - v(outn))\nwrdata model_ac.txt gain")
     Path(folder, "model_ac.txt").unlink(missing_ok=True)
@@ -350,8 +350,30 @@ def extract(corner, folder, band, full_table=True):
 
     print("parameters: offset of core plus comparator", flush=True)
     offset = plain_deck(corner, folder, "offset_sample", ["offset_mv", "comparator_mv"])
+
+    print("parameters: release and decision delays", flush=True)
+    delay = decision_delay(corner, folder, band)
     return {"fit": fit, "gain": gain, "vgs": vgs, "caps": caps, "table": table, "offset": offset,
-            "tails": {(c, 0): points[c]["tail_a"] for c in FIT_CODES}}
+            "tails": {(c, 0): points[c]["tail_a"] for c in FIT_CODES}, "delay_s": delay}
+
+
+def decision_delay(corner, folder, band):
+    """Time by which the comparator's decision lags the filter output, release path included.
+
+    The step reaches the taps one level_up rise after the logic's edge, and the decision reaches
+    the logic one comparator delay after the output crosses; both shorten the time that the sample
+    edge sees. The comparator's delay is taken on its faster ramp in the 5 MHz band.
+    """
+    comparator = plain_deck(corner, folder, "comparator_delay", ["delay_ns", "delay5_ns"])
+    level = plain_deck(corner, folder, "level_shift", ["up_rise_ns"])
+    ramp = "delay5_ns" if band == 3 else "delay_ns"
+    for name, value in (("comparator " + ramp, comparator[ramp]), ("level_up rise", level["up_rise_ns"])):
+        if not 0 < value < 50:
+            raise spice.SimulationError("%s of %g ns is not a delay" % (name, value))
+    total = comparator[ramp] + level["up_rise_ns"]
+    print("delays: level_up %.2f ns, comparator %.2f ns, %.2f ns in all"
+          % (level["up_rise_ns"], comparator[ramp], total), flush=True)
+    return total * 1e-9
 
 
 class Anchored:
@@ -384,7 +406,7 @@ def calibrate_model(corner, folder, band, found, parameters, load_f):
     print("model trim: output %.3f mV at rest, trim %d, threshold %.3f mV" % (rest_mv, trim, thresholds[trim]), flush=True)
 
     levels = fm.step_levels(taps, band, vdd)
-    t_sample = fm.sample_time(band)
+    t_sample = fm.sample_time(band) - found["delay_s"]
 
     def comparator(code):
         sample_mv = model_step(folder, parameters, tail(code, 0), levels, t_sample)

@@ -188,8 +188,8 @@ def run_model(tmp_path, card, analysis):
     deck.write_text(f"""* model test
 Vinp inp 0 dc 2.97 ac 0.5
 Vinn inn 0 dc 2.97 ac 0.5 180
-Nfilter inp inn outp outn 0 filter
-.model filter gemsaf_filter {card}
+Nfilter inp inn outp outn tune 0 filter
+{card}
 .control
 pre_osdi {osdi}
 {analysis}
@@ -212,7 +212,7 @@ def read_number(output, name):
 def test_model_is_a_butterworth_ladder(tmp_path):
     gm, fc = 14e-6, 1e6
     wc = 2 * math.pi * fc
-    card = "gm_ref=%g i_ref=1u itail=1u c1=%g c2=%g c3=%g cload=0" % (gm, 1.5 * gm / wc, 4 / 3 * gm / wc, 0.5 * gm / wc)
+    card = "Itune 0 tune dc 1u\n.model filter gemsaf_filter gm_ref=%g i_ref=1u c1=%g c2=%g c3=%g cload=0" % (gm, 1.5 * gm / wc, 4 / 3 * gm / wc, 0.5 * gm / wc)
     output = run_model(tmp_path, card, "ac dec 200 10k 50meg\nlet gain = mag(v(outp) - v(outn))\n"
                                        "meas ac fc when gain=0.70711 fall=1\nmeas ac top max gain\n"
                                        "meas ac at5 find gain at=5e6")
@@ -222,6 +222,20 @@ def test_model_is_a_butterworth_ladder(tmp_path):
 
 
 def test_model_gain_and_offset_follow_their_parameters(tmp_path):
-    card = "gm_ref=14u i_ref=1u itail=2u gm_exponent=1 gout_fraction=0.25 vos=10m c1=3p c2=2.7p c3=0.5p"
+    card = "Itune 0 tune dc 2u\n.model filter gemsaf_filter gm_ref=14u i_ref=1u gm_exponent=1 gout_fraction=0.25 vos=10m c1=3p c2=2.7p c3=0.5p"
     output = run_model(tmp_path, card, "op\nlet out_mv = 1000*(v(outp) - v(outn))\necho \"out_mv = $&out_mv\"")
     assert read_number(output, "out_mv") == pytest.approx(-10 * 0.8, rel=1e-3)
+
+
+def test_tune_current_sets_the_cutoff(tmp_path):
+    gm, fc = 14e-6, 1e6
+    wc = 2 * math.pi * fc
+    ladder = "gm_ref=%g i_ref=1u gm_exponent=1 c1=%g c2=%g c3=%g cload=0" % (gm, 1.5 * gm / wc, 4 / 3 * gm / wc, 0.5 * gm / wc)
+    analysis = "ac dec 200 10k 50meg\nlet gain = mag(v(outp) - v(outn))\nmeas ac fc when gain=0.70711 fall=1"
+    found = {}
+    for current in ("1u", "2u", "0.5u"):
+        card = "Itune 0 tune dc %s\n.model filter gemsaf_filter %s" % (current, ladder)
+        found[current] = read_number(run_model(tmp_path, card, analysis), "fc")
+    assert found["1u"] == pytest.approx(fc, rel=0.005)
+    assert found["2u"] == pytest.approx(2 * fc, rel=0.005)
+    assert found["0.5u"] == pytest.approx(fc / 2, rel=0.005)
