@@ -21,7 +21,9 @@ the comparator's threshold for each trim code from the comparator_trim deck, and
 decision (level_up rise and comparator delay, as the model bench takes it).
 """
 import argparse
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -44,6 +46,11 @@ TRIM_TOLERANCE = 1
 CODE_TOLERANCE = 1
 # the specification's cutoff error after calibration
 CUTOFF_LIMIT_PCT = 5.0
+# ngspice may reject a step after the Icarus side has advanced; the shim then reports how far time
+# went back. A step back of under a tenth of the 1 ns comp read window moves no edge that the
+# checks read.
+REVERSAL = re.compile(r"^Error: time reversal \(([-+.0-9eE]+)->([-+.0-9eE]+)\) in Icarus Shim VPI!$")
+MAX_REVERSAL_S = 1e-10
 # logic level width of the wrapper's smooth switches
 SWITCH_V = 0.05
 
@@ -93,12 +100,12 @@ nfilter inp inn outp outn tune vss filter
 * comparator: threshold in mV for each trim code, enabled by comp_en
 btrim trim vss v={trim}
 bthreshold threshold vss v=pwl(v(trim), {table})
-bcomp decision vss v=v(vlogic)*{level("comp_en")}*0.5*(1 + tanh((1000*(v(outp) - v(outn)) - v(threshold))/0.01))
+bcomp decision vss v=v(vlogic)*{level("comp_en")}*0.5*(1 + tanh((1000*(v(outp) - v(outn)) - v(threshold))/0.05))
 
-* decision delay: level_up rise and comparator delay, a matched line
-tdelay decision vss late vss z0=1k td={delay:.4e}
-rlate late vss 1k
-bdriver comp_src vss v=v(late)
+* decision delay: level_up rise and comparator delay, an RC lag read at half its swing
+rlag decision lag 1k
+clag lag vss {delay / math.log(2) / 1e3:.4e}
+bdriver comp_src vss v=v(vlogic)*0.5*(1 + tanh((v(lag) - v(vlogic)/2)/{SWITCH_V}))
 rcomp comp_src comp 1k
 ccomp comp vss 20f
 .ends logic_filter
@@ -170,6 +177,18 @@ end
 .endc
 .end
 """
+
+
+def time_reversals(output):
+    """Count and largest step back in seconds of the shim's time reversal reports."""
+    backs = []
+    for line in output.splitlines():
+        if "time reversal" in line:
+            match = REVERSAL.match(line.strip())
+            if not match:
+                raise spice.SimulationError("unread time reversal report: %s" % line.strip())
+            backs.append(float(match.group(1)) - float(match.group(2)))
+    return len(backs), max(backs, default=0.0)
 
 
 def read_cutoffs(output):
@@ -361,7 +380,11 @@ def main():
         # trim and search in d_cosim
         print("logic bench: %s band: trim and search in d_cosim" % name, flush=True)
         gb.place_logic(folder)
-        spice.run(search_deck(corner, band, filter_path), folder, "search")
+        output = spice.run(search_deck(corner, band, filter_path), folder, "search", tolerate=REVERSAL)
+        count, largest = time_reversals(output)
+        print("logic bench: %s band: %d time reversals in the shim, largest %.3g s" % (name, count, largest), flush=True)
+        if largest > MAX_REVERSAL_S:
+            failures.append("%s band: the shim went back %.3g s, more than %g s" % (name, largest, MAX_REVERSAL_S))
         after, comp = read_record(folder, corner["vlogic"])
         failures += check_band(band, after, comp, expected, cutoffs)
 

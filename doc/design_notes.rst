@@ -305,3 +305,13 @@ The model took its tail current as a parameter, so within one transient the logi
 and the logic bench ran on a behavioural stand-in. The model now has a tune port whose current is each
 side's tail current, as the core's tail mirror takes it; the logic bench drives it from the code.
 
+Time reversal in the Icarus shim
+--------------------------------
+
+In the 5 MHz band the logic bench's last decision falls within a nanosecond of its clock edge, and
+ngspice rejected a step after the Icarus side had advanced; the shim printed "time reversal" (a step
+back of 4.7 ps) and the run failed on the word Error. A transmission-line delay and a 0.1 ns step limit
+(which ended in "timestep too small") did not remove it. The message is a report, not a failed run:
+the logic bench now reads every such line, prints their count and largest step back, and fails only
+past 0.1 ns, a tenth of its read window at each edge.
+

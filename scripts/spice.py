@@ -36,8 +36,12 @@ def write_spiceinit(folder):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck_text, folder, name):
-    """Write a deck, run ngspice in batch mode, and return its output."""
+def run(deck_text, folder, name, tolerate=None):
+    """Write a deck, run ngspice in batch mode, and return its output.
+
+    Lines that match the regular expression tolerate are left out of the error scan; the caller
+    reads and judges them.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
@@ -56,8 +60,11 @@ def run(deck_text, folder, name):
     log.write_text(output)
     if result.returncode != 0:
         raise SimulationError("%s: ngspice exited %d, see %s" % (deck.name, result.returncode, log))
+    scanned = output
+    if tolerate is not None:
+        scanned = "\n".join(line for line in output.splitlines() if not tolerate.match(line))
     for word in ERROR_WORDS:
-        if word in output:
+        if word in scanned:
             raise SimulationError("%s: '%s' in %s" % (deck.name, word, log))
     return output
 

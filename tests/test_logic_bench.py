@@ -180,3 +180,29 @@ def test_garbled_record_fails(tmp_path):
     np.savetxt(tmp_path / "logic.txt", np.zeros((10, 3)))
     with pytest.raises(spice.SimulationError):
         logic.read_record(tmp_path, 1.2)
+
+
+def test_time_reversals_counted_with_the_largest_step_back():
+    output = ("Error: time reversal (7.063035e-06->7.063030319e-06) in Icarus Shim VPI!\n"
+              "other line\n"
+              "Error: time reversal (6.688080e-06->6.688074475e-06) in Icarus Shim VPI!\n")
+    count, largest = logic.time_reversals(output)
+    assert count == 2
+    assert largest == pytest.approx(5.525e-12, rel=1e-3)
+    assert logic.time_reversals("no reports\n") == (0, 0.0)
+
+
+def test_garbled_time_reversal_report_fails():
+    with pytest.raises(spice.SimulationError):
+        logic.time_reversals("Error: time reversal (7.06e-06->?) in Icarus Shim VPI!\n")
+
+
+def test_tolerated_lines_are_left_out_of_the_error_scan_only(tmp_path, monkeypatch):
+    script = tmp_path / "ngspice"
+    script.write_text("#!/bin/sh\necho 'Error: time reversal (2e-06->1e-06) in Icarus Shim VPI!'\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", "%s:%s" % (tmp_path, __import__("os").environ["PATH"]))
+    output = spice.run("* deck\n.end\n", tmp_path, "deck", tolerate=logic.REVERSAL)
+    assert "time reversal" in output
+    with pytest.raises(spice.SimulationError):
+        spice.run("* deck\n.end\n", tmp_path, "deck")
