@@ -95,25 +95,29 @@ $(MODEL_OSDI): model/gemsaf_filter.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# the model in every band at every corner, kept under run/model/sweep
+# the model in every band at every corner, and its records at typical, kept under run/model/sweep
 # signoff judges model_agreement in the 1 MHz band only, so each run is judged by its own figures.
 # The 100 kHz band is specified from 0 to 70 C, so its slow and fast runs take those ends.
+# The three corners run side by side; scripts/model_sweep_record.py writes doc/model_sweep.rst.
 MODEL_CORNERS := typical slow fast
 MODEL_BANDS := 0 1 2 3
 
 model-sweep: model
+	@rm -rf run/model/sweep build/model-sweep
 	@mkdir -p run/model/sweep build/model-sweep
-	@rm -f run/model/sweep/summary.txt
-	@for corner in $(MODEL_CORNERS); do for band in $(MODEL_BANDS); do \
+	@for corner in $(MODEL_CORNERS); do ( for band in $(MODEL_BANDS); do \
 		temp=$$(case "$$band-$$corner" in 0-slow) echo 0;; 0-fast) echo 70;; *-typical) echo 27;; *-slow) echo -40;; *) echo 85;; esac); \
 		name=$${corner}_band$${band}_$${temp}C; \
-		echo "model-sweep: $$corner corner, band $$band, $$temp C"; \
+		echo "model-sweep: model, $$corner corner, band $$band, $$temp C"; \
 		signoff sim signoff/gemsaf.toml model --corner $$corner --at temp=$$temp --at band=$$band \
-			--out build/model-sweep/$$name > run/model/sweep/$$name.txt 2>&1; \
-		line=$$(grep "^model $$corner" run/model/sweep/$$name.txt | grep "error_pct="); \
-		test -n "$$line" || { echo "model-sweep: $$name gave no figures, see run/model/sweep/$$name.txt" >&2; exit 1; }; \
-		echo "$$name: $$line" | tee -a run/model/sweep/summary.txt; \
-	done; done
+			--out build/model-sweep/model_$$name > run/model/sweep/model_$$name.txt 2>&1; \
+		if [ $$corner = typical ]; then \
+			echo "model-sweep: records, typical corner, band $$band"; \
+			signoff sim signoff/gemsaf.toml model_records --corner typical --at band=$$band \
+				--out build/model-sweep/records_$$name > run/model/sweep/records_$$name.txt 2>&1; \
+		fi; \
+	done ) & done; wait
+	python3 scripts/model_sweep_record.py run/model/sweep
 
 # logic: the Icarus reset test and the stock OpenROAD flow
 reset-test: rtl

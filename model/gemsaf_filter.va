@@ -2,6 +2,10 @@
 
 `include "disciplines.vams"
 
+// Follower current with gate-source excess x: a small linear part keeps a cut-off follower's
+// conductance, so an operating point from zero converges; current and gm at x = 0 are kept.
+`define FOLLOWER(x) (itail * ((1 - linear_part) * limexp((x) / nut) + linear_part * (1 + (x) / nut)))
+
 module gemsaf_filter(inp, inn, outp, outn, tune, vss);
     inout inp, inn, outp, outn, tune, vss;
     electrical inp, inn, outp, outn, tune, vss;
@@ -21,10 +25,11 @@ module gemsaf_filter(inp, inn, outp, outn, tune, vss);
     parameter real cload = 0.5e-12 from [0:inf);
 
     // operating point
-    parameter real vgs = 0.6;                         // gate-source drop of each follower
+    parameter real vgs = 0.6;                         // gate-source drop of each follower at itail
     parameter real vos = 0.0;                         // input offset, inp against inn
+    parameter real linear_part = 1e-3 from [0:0.1];   // linear share of each follower's current
 
-    real itail, gm, gout;
+    real itail, gm, gout, nut;
     real i1p, i1n, i2p, i2n, i3p, i3n;
 
     analog begin
@@ -32,20 +37,22 @@ module gemsaf_filter(inp, inn, outp, outn, tune, vss);
         I(tune, vss) <+ V(tune, vss) / rtune;
         itail = max(V(tune, vss) / rtune, 1e-12);
 
+        // weak-inversion followers: i = itail exp((vg - vs - vgs)/(n UT)), n UT = itail/gm
         gm = gm_ref * pow(itail / i_ref, gm_exponent);
+        nut = itail / gm;
         gout = gout_fraction * gm;
 
         // input followers M1
-        i1p = gm * (V(inp, vss) - vos / 2 - V(n1p, vss) - vgs);
-        i1n = gm * (V(inn, vss) + vos / 2 - V(n1n, vss) - vgs);
+        i1p = `FOLLOWER(V(inp, vss) - vos / 2 - V(n1p, vss) - vgs);
+        i1n = `FOLLOWER(V(inn, vss) + vos / 2 - V(n1n, vss) - vgs);
 
         // first cross-coupled pair M2, -gm at n1
-        i2p = gm * (V(n1n, vss) - V(n2p, vss) - vgs);
-        i2n = gm * (V(n1p, vss) - V(n2n, vss) - vgs);
+        i2p = `FOLLOWER(V(n1n, vss) - V(n2p, vss) - vgs);
+        i2n = `FOLLOWER(V(n1p, vss) - V(n2n, vss) - vgs);
 
         // second pair M3, gyrator with C2 and 1/gm termination
-        i3p = gm * (V(n2n, vss) - V(outp, vss) - vgs);
-        i3n = gm * (V(n2p, vss) - V(outn, vss) - vgs);
+        i3p = `FOLLOWER(V(n2n, vss) - V(outp, vss) - vgs);
+        i3n = `FOLLOWER(V(n2p, vss) - V(outn, vss) - vgs);
 
         // C1 dv1/dt = i1 - i2
         I(n1p, vss) <+ c1 * ddt(V(n1p, vss)) - i1p + i2p;
@@ -55,8 +62,9 @@ module gemsaf_filter(inp, inn, outp, outn, tune, vss);
         I(n2p, vss) <+ c2 * ddt(V(n2p, vss)) - i2p + i3p;
         I(n2n, vss) <+ c2 * ddt(V(n2n, vss)) - i2n + i3n;
 
-        // (C3 + Cload) dvout/dt = i3 - itail - gout vout
-        I(outp, vss) <+ (c3 + cload) * ddt(V(outp, vss)) - i3p + itail + gout * V(outp, vss);
-        I(outn, vss) <+ (c3 + cload) * ddt(V(outn, vss)) - i3n + itail + gout * V(outn, vss);
+        // (C3 + Cload) dvout/dt = i3 - itail, and gout per side on the differential output
+        I(outp, vss) <+ (c3 + cload) * ddt(V(outp, vss)) - i3p + itail;
+        I(outn, vss) <+ (c3 + cload) * ddt(V(outn, vss)) - i3n + itail;
+        I(outp, outn) <+ gout / 2 * V(outp, outn);
     end
 endmodule

@@ -197,6 +197,17 @@ def hd3_dbc(t, v, f0, periods):
     return 20.0 * math.log10(third / first)
 
 
+def harmonics_dbc(t, v, f0, periods, orders=(2, 3, 4, 5)):
+    """Each harmonic of the orders given against the fundamental in dBc, over the last whole periods."""
+    if not orders or any(int(order) != order or order < 2 for order in orders):
+        raise ValueError(f"harmonic orders must be whole numbers of 2 or more, not {orders!r}")
+    amplitudes = _tones(t, v, f0, periods, (1,) + tuple(orders))
+    if amplitudes[0] == 0:
+        raise ValueError(f"the record holds no tone at {f0:g} Hz")
+    floor = amplitudes[0] * 1e-12
+    return {order: 20.0 * math.log10(max(level, floor) / amplitudes[0]) for order, level in zip(orders, amplitudes[1:])}
+
+
 def ring_ratio(t, v, t0, fc, v_final=None):
     """Late ringing over the peak deviation after a step or impulse.
 

@@ -319,3 +319,20 @@ def test_f3db_command_fails_clearly(name, says):
     assert done.returncode != 0
     assert says in done.stderr
     assert "f3db_hz" not in done.stdout
+
+
+def test_harmonics_of_a_known_record():
+    t = np.linspace(0, 8 / 200e3, 8001)
+    v = np.sin(2 * np.pi * 200e3 * t) + 0.01 * np.sin(2 * np.pi * 400e3 * t) + 0.001 * np.sin(2 * np.pi * 600e3 * t)
+    found = measure.harmonics_dbc(t, v, 200e3, 6, (2, 3, 5))
+    assert found[2] == pytest.approx(-40.0, abs=0.05)
+    assert found[3] == pytest.approx(-60.0, abs=0.05)
+    assert found[5] < -200
+
+
+def test_harmonics_refuse_a_first_order_or_no_tone():
+    t = np.linspace(0, 8 / 200e3, 8001)
+    with pytest.raises(ValueError):
+        measure.harmonics_dbc(t, np.sin(2 * np.pi * 200e3 * t), 200e3, 6, (1, 3))
+    with pytest.raises(ValueError):
+        measure.harmonics_dbc(t, np.zeros_like(t), 200e3, 6)
