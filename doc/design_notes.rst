@@ -315,3 +315,13 @@ back of 4.7 ps) and the run failed on the word Error. A transmission-line delay 
 the logic bench now reads every such line, prints their count and largest step back, and fails only
 past 0.1 ns, a tenth of its read window at each edge.
 
+Operating point of the exponential model
+----------------------------------------
+
+The model's followers first had linear currents, gm times the gate-source excess, which give no
+distortion and put the output common mode three n UT below the core's. With the weak-inversion law in
+their place, the operating point from zero volts met a singular matrix: every follower after the first
+is cut off there and leaves its node without a conductance, and gmin stepping was needed. Each
+follower now carries a linear part of 0.1% of its current, which keeps the conductance of a cut-off
+follower and leaves the current and gm at the operating point unchanged.
+

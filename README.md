@@ -145,18 +145,28 @@ alone; every whole-circuit bench simulates the extracted core and prints which b
 
 ## Model and logic
 
-`make model` compiles model/gemsaf_filter.va, the ladder's state equations in Verilog-A, with
-OpenVAF into build/model/. The model bench takes the core's gm against tail current, its node
-capacitances and output conductance, and the comparator's trim table from block simulations at the
-same corner, runs the offset trim and the search on the model, and compares the model's cutoff with
-the extracted core's at the code found. The mismatch bench does the same for each mismatch sample,
-with that sample's offset and gm. `make model-sweep` runs the model in every band at every corner.
-`make reset-test` runs the Icarus reset test of the logic, and `make flow` the kit's stock OpenROAD
-flow on it at 16 MHz with a 5% derate.
+`make model` compiles model/gemsaf_filter.va with OpenVAF into build/model/. The model is the
+ladder's state equations in Verilog-A, with weak-inversion followers: each follower carries its tail
+current times exp(x/(n UT)), with n UT = I/gm taken from the core's measured gm. A current into its
+tune port is the tail current, as the core's tail mirror takes it. The model bench takes the core's
+gm against tail current, its node capacitances and output conductance, the comparator's trim table
+and offset, and the delay from the logic's edge to the comparator's decision (level_up rise and
+comparator delay) from block simulations at the same corner, runs the offset trim and the search on
+the model, and compares the model's cutoff with the extracted core's at the code found. The mismatch
+bench does the same for each mismatch sample, with that sample's offset and gm.
 
-## Not built yet
+The logic bench runs the compiled RTL in d_cosim around the model in every band, from reset release
+to DONE, and checks the trim sequence, the band timing, the cycle count and the code against the
+model's own trials. `make reset-test` runs the Icarus reset test, and `make flow` the kit's stock
+OpenROAD flow on the logic at 16 MHz with a 5% derate (it does not call the flow's `make lvs`, which
+fails as installed).
 
-The datasheet, the logic bench on the model (it runs on a behavioural stand-in today, and the model
-has no tuning input yet) and the logic fault's sign-off entry. Each is a row of `signoff/pending`,
-which also lists what signoff cannot check (the core's LVS, for which `make lvs-core` stands in) and
-the model sweep, whose results are not recorded yet.
+`make model-sweep` runs the model in every band at every corner, and at typical a linearity sweep
+and a 64-period spectrum on the calibrated model; scripts/model_sweep_record.py writes the results,
+failures included, to doc/model_sweep.rst.
+
+## Open items
+
+`signoff/pending`, which CI prints, holds what signoff cannot check: its LVS reader does not know the
+kit's isolbox, so the core's LVS stands as a 'tool:' row and `make lvs-core`, the kit's KLayout deck
+with the isolbox ring joined to NWell, stands in for it.
