@@ -14,7 +14,8 @@ DONE. The bench reads every logic output after each clock edge and comp before i
 It prints each failed check, and failures, their count, for the logic_bench row.
 
 The filter is the Verilog-A model (build/model/gemsaf_filter.osdi) with its parameters from block
-simulations at the bench's corner in each band, as the model bench takes them. A wrapper subcircuit
+simulations at the bench's corner in each band, as the model bench takes them; the comparator's,
+which no band changes, are simulated once. A wrapper subcircuit
 written into the run folder stands in for the blocks around it: the tune_dac's tail current as a
 straight line through the five codes that the parameter runs measure, the input select's taps, and
 the comparator's threshold for each trim code from the comparator_trim deck, and the delay of the
@@ -351,6 +352,7 @@ def main():
     taps = fm.read_taps(gb.ROOT / "circuits/divider.sp")
 
     failures = []
+    comparator = None
     for band in (int(text) for text in arguments.bands.split(",")):
         name, target = gb.BANDS[band]
         folder = corner["dir"] / ("band%d" % band)
@@ -358,7 +360,8 @@ def main():
 
         # model parameters from block simulations, as the model bench takes them
         print("logic bench: %s band: model parameters" % name, flush=True)
-        found = md.extract(corner, folder, band)
+        found = md.extract(corner, folder, band, comparator=comparator)
+        comparator = {name: found[name] for name in ("table", "offset", "delays")}
         offset = found["offset"]
         vos = (offset["offset_mv"] - offset["comparator_mv"] / found["gain"]) / 1000
         parameters = fm.model_parameters(found["fit"], found["gain"], found["caps"], load_pf * 1e-12, found["vgs"], vos)

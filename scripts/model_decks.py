@@ -323,8 +323,12 @@ Nfilter inp inn outp outn tune 0 filter
     return measure.f3db(*measure.load_ac(Path(folder, "model_ac.txt")))
 
 
-def extract(corner, folder, band, full_table=True):
-    """Model parameters from block simulations at this corner."""
+def extract(corner, folder, band, full_table=True, comparator=None):
+    """Model parameters from block simulations at this corner.
+
+    The comparator's trim table, the offset and the delays do not depend on the band; a caller
+    that runs several bands may pass them from an earlier call as comparator.
+    """
     print("parameters: core at codes %s" % ", ".join(map(str, FIT_CODES)), flush=True)
     points = {code: core_point(corner, folder, code, 0, band) for code in FIT_CODES}
     fit = fm.fit_power_law([points[c]["tail_a"] for c in FIT_CODES], [points[c]["conductance_s"] for c in FIT_CODES])
@@ -339,6 +343,19 @@ def extract(corner, folder, band, full_table=True):
     print("capacitance per side: C1 %.4f pF, C2 %.4f pF, C3 %.4f pF"
           % (caps["c1"] * 1e12, caps["c2"] * 1e12, caps["c3"] * 1e12), flush=True)
 
+    if comparator is None:
+        comparator = comparator_parameters(corner, folder, full_table)
+    else:
+        print("parameters: comparator trim table, offset and delays as found before", flush=True)
+    delay = decision_delay(comparator["delays"], band)
+    found = {"fit": fit, "gain": gain, "vgs": vgs, "caps": caps,
+             "tails": {(c, 0): points[c]["tail_a"] for c in FIT_CODES}, "delay_s": delay}
+    found.update(comparator)
+    return found
+
+
+def comparator_parameters(corner, folder, full_table=True):
+    """Trim table, offset of core plus comparator, and the delays, at this corner."""
     if full_table:
         print("parameters: comparator trim table", flush=True)
         table = comparator_table(corner, folder)
@@ -352,27 +369,25 @@ def extract(corner, folder, band, full_table=True):
     offset = plain_deck(corner, folder, "offset_sample", ["offset_mv", "comparator_mv"])
 
     print("parameters: release and decision delays", flush=True)
-    delay = decision_delay(corner, folder, band)
-    return {"fit": fit, "gain": gain, "vgs": vgs, "caps": caps, "table": table, "offset": offset,
-            "tails": {(c, 0): points[c]["tail_a"] for c in FIT_CODES}, "delay_s": delay}
+    delays = plain_deck(corner, folder, "comparator_delay", ["delay_ns", "delay5_ns"])
+    delays.update(plain_deck(corner, folder, "level_shift", ["up_rise_ns"]))
+    return {"table": table, "offset": offset, "delays": delays}
 
 
-def decision_delay(corner, folder, band):
+def decision_delay(delays, band):
     """Time by which the comparator's decision lags the filter output, release path included.
 
     The step reaches the taps one level_up rise after the logic's edge, and the decision reaches
     the logic one comparator delay after the output crosses; both shorten the time that the sample
     edge sees. The comparator's delay is taken on its faster ramp in the 5 MHz band.
     """
-    comparator = plain_deck(corner, folder, "comparator_delay", ["delay_ns", "delay5_ns"])
-    level = plain_deck(corner, folder, "level_shift", ["up_rise_ns"])
     ramp = "delay5_ns" if band == 3 else "delay_ns"
-    for name, value in (("comparator " + ramp, comparator[ramp]), ("level_up rise", level["up_rise_ns"])):
+    for name, value in (("comparator " + ramp, delays[ramp]), ("level_up rise", delays["up_rise_ns"])):
         if not 0 < value < 50:
             raise spice.SimulationError("%s of %g ns is not a delay" % (name, value))
-    total = comparator[ramp] + level["up_rise_ns"]
-    print("delays: level_up %.2f ns, comparator %.2f ns, %.2f ns in all"
-          % (level["up_rise_ns"], comparator[ramp], total), flush=True)
+    total = delays[ramp] + delays["up_rise_ns"]
+    print("delays: level_up %.2f ns, comparator %.2f ns, %.2f ns in all" % (delays["up_rise_ns"], delays[ramp], total),
+          flush=True)
     return total * 1e-9
 
 

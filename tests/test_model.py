@@ -239,3 +239,16 @@ def test_tune_current_sets_the_cutoff(tmp_path):
     assert found["1u"] == pytest.approx(fc, rel=0.005)
     assert found["2u"] == pytest.approx(2 * fc, rel=0.005)
     assert found["0.5u"] == pytest.approx(fc / 2, rel=0.005)
+
+
+def test_decision_delay_adds_the_release_and_takes_the_fast_ramp_in_the_5mhz_band():
+    delays = {"delay_ns": 4.5, "delay5_ns": 3.7, "up_rise_ns": 0.4}
+    assert md.decision_delay(delays, 2) == pytest.approx(4.9e-9)
+    assert md.decision_delay(delays, 3) == pytest.approx(4.1e-9)
+
+
+@pytest.mark.parametrize("broken", [{"delay_ns": -1.0}, {"up_rise_ns": 0.0}, {"delay_ns": 80.0}])
+def test_a_delay_that_is_no_delay_fails(broken):
+    delays = dict({"delay_ns": 4.5, "delay5_ns": 3.7, "up_rise_ns": 0.4}, **broken)
+    with pytest.raises(Exception):
+        md.decision_delay(delays, 2)
