@@ -105,6 +105,7 @@ MODEL_BANDS := 0 1 2 3
 model-sweep: model
 	@rm -rf run/model/sweep build/model-sweep
 	@mkdir -p run/model/sweep build/model-sweep
+	@git rev-parse --short HEAD > run/model/sweep/commit
 	@for corner in $(MODEL_CORNERS); do ( for band in $(MODEL_BANDS); do \
 		temp=$$(case "$$band-$$corner" in 0-slow) echo 0;; 0-fast) echo 70;; *-typical) echo 27;; *-slow) echo -40;; *) echo 85;; esac); \
 		name=$${corner}_band$${band}_$${temp}C; \
@@ -117,7 +118,7 @@ model-sweep: model
 				--out build/model-sweep/records_$$name > run/model/sweep/records_$$name.txt 2>&1; \
 		fi; \
 	done ) & done; wait
-	python3 scripts/model_sweep_record.py run/model/sweep
+	python3 scripts/model_sweep_record.py run/model/sweep --commit $$(cat run/model/sweep/commit)
 
 # logic: the Icarus reset test and the stock OpenROAD flow
 reset-test: rtl

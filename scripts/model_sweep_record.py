@@ -139,8 +139,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", type=Path, help="folder of the make model-sweep runs")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/model_sweep.rst")
+    parser.add_argument("--commit", help="commit whose tree the runs simulated, HEAD when not given")
     arguments = parser.parse_args()
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    commit = arguments.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                                text=True).stdout.strip()
     print("model sweep record: reading %s" % arguments.folder, flush=True)
     text = write_record(arguments.folder, commit or "unknown", datetime.date.today().isoformat())
     arguments.out.write_text(text)
