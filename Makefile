@@ -14,7 +14,7 @@ run_name = $(CORNER)_$(run_temp)C_$(BAND)
 REVIEW_BENCHES := core_step trial_history cal_offset comparator_delay comparator_cin comparator_trim
 BLOCK_BENCHES := comparator_delay comparator_trim comparator_cin level_shift bias_op tune_dac_dc divider_dc input_select_tran logic_harness
 
-.PHONY: all rtl cal noise hd3 f3db test check-args clean review blocks cal-bands layout drc lvs-core pex pex-ac mismatch-benches dac-loop model model-sweep reset-test flow
+.PHONY: all rtl cal noise hd3 f3db test check-args clean review blocks cal-bands layout drc lvs-core pex pex-ac mismatch-benches dac-loop model model-sweep reset-test flow exposure
 
 all: rtl pex model
 
@@ -119,6 +119,28 @@ model-sweep: model
 		fi; \
 	done ) & done; wait
 	python3 scripts/model_sweep_record.py run/model/sweep --commit $$(cat run/model/sweep/commit)
+
+# gate exposure at fast and at ss, 3.6 V, -40 C, supply current by block at typical, and the
+# datasheet page doc/datasheet_exposure.rst written from those three runs
+# signoff judges no row on these benches, so each run's own exit status is the target's result.
+EXPOSURE_CONFIG ?= signoff/gemsaf.toml
+EXPOSURE_OUT ?= build/exposure
+
+exposure: rtl pex
+	@mkdir -p $(EXPOSURE_OUT)
+	@echo "exposure: fast corner (ff, 3.6 V, 85 C)"
+	@signoff sim $(EXPOSURE_CONFIG) exposure --corner fast --samples 0 --out $(EXPOSURE_OUT)/fast \
+		> $(EXPOSURE_OUT)/fast.log 2>&1 || { tail -n 20 $(EXPOSURE_OUT)/fast.log >&2; exit 1; }
+	@grep "^exposure fast" $(EXPOSURE_OUT)/fast.log
+	@echo "exposure: ss, 3.6 V, -40 C"
+	@signoff sim $(EXPOSURE_CONFIG) exposure --corner slow --at vdd=3.6 --samples 0 --out $(EXPOSURE_OUT)/cold \
+		> $(EXPOSURE_OUT)/cold.log 2>&1 || { tail -n 20 $(EXPOSURE_OUT)/cold.log >&2; exit 1; }
+	@grep "^exposure slow" $(EXPOSURE_OUT)/cold.log
+	@echo "exposure: supply current by block, typical, 5 MHz band"
+	@signoff sim $(EXPOSURE_CONFIG) block_current --corner typical --samples 0 --out $(EXPOSURE_OUT)/current \
+		> $(EXPOSURE_OUT)/current.log 2>&1 || { tail -n 20 $(EXPOSURE_OUT)/current.log >&2; exit 1; }
+	@grep "^block_current typical" $(EXPOSURE_OUT)/current.log
+	python3 benches/exposure.py datasheet $(EXPOSURE_OUT)/fast $(EXPOSURE_OUT)/cold $(EXPOSURE_OUT)/current
 
 # logic: the Icarus reset test and the stock OpenROAD flow
 reset-test: rtl

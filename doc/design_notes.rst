@@ -325,3 +325,26 @@ is cut off there and leaves its node without a conductance, and gmin stepping wa
 follower now carries a linear part of 0.1% of its current, which keeps the conductance of a cut-off
 follower and leaves the current and gm at the operating point unchanged.
 
+IREF pin during the supply ramp
+-------------------------------
+
+The first exposure run put 8.9 V on the IREF pin 0.18 us into the supply ramp at the fast corner
+(11.1 V at ss, 3.6 V, -40 C), with VDDA at 0.65 V. The benches feed IREF from an ideal current
+source, and the bias diode does not conduct yet at that supply. The exposure bench reports the ramp as
+a phase of its own, and the pin table asks for a reference whose compliance ends at VDDA.
+
+Switching overshoot at hv gates
+-------------------------------
+
+At the fast corner the inner nodes of the input switch tree rose to 4.01 V when ZERO switched, and the
+level shifters' latch nodes fell to -0.39 V as their input fell, through the gate-drain capacitance of
+the 6 um pull-downs. A run with a 20 ps step limit gave the same values within 4 mV. Gate exposure
+therefore reaches 4.0 V at the edges of a 3.6 V supply, against 3.6 V held.
+
+Held-state ramp at the high supply and cold
+-------------------------------------------
+
+At ss, 3.6 V, -40 C the held-state deck of the 500 kHz band stopped 0.71 us into the ramp with a time
+step too small at a core isolbox diode under KLU, and ran through in 72 s without it. The exposure
+bench runs a stalled ramp deck once more without KLU and says so.
+

@@ -91,8 +91,9 @@ Findings
      - minor
      - Gate drives on VDDA reach 3.6 V at the fast corner, above the 3.3 V rating of hv gates.
      - Not clamped. Every switch, level shifter and inverter on VDDA sees its full swing gate to
-       source; the filter's own devices stay below 1 V.
-     - The datasheet's table of exposed devices is not written yet (pending: datasheet).
+       source or drain; the core stays at or below 2.09 V and the bias at or below 2.28 V.
+     - exposure bench (make exposure): 421 devices at ff, 3.6 V, 85 C and 399 at ss, 3.6 V, -40 C
+       exceed 3.3 V, up to 4.08 V at switching edges; listed in doc/datasheet_exposure.rst.
    * - R10
      - minor
      - .ac and .noise recompute the operating point, where d_cosim sits at reset; three calibrating

@@ -70,7 +70,7 @@ the CI run and not part of it. The logic bench stands in `signoff/pending`, whic
 | VLOGIC | supply | 1.2 V ± 10% | logic supply |
 | INP, INN | in | common mode 0.9 VDDA | filter input |
 | OUTP, OUTN | out | 0.50 ± 0.03 pF per side | filter output, common mode 0.73 to 1.91 V in the 1 MHz band |
-| IREF | in | 1 uA into the pin | reference current |
+| IREF | in | 1 uA into the pin, from a source whose compliance ends at VDDA | reference current |
 | CLK, RST_N, BAND[1:0] | in | VLOGIC | 16 MHz clock, reset, band |
 | DONE, CODE[5:0] | out | VLOGIC | calibration done and the code found |
 
@@ -82,6 +82,11 @@ the last ladder capacitor, so the full load must be connected from reset release
 whenever you need the calibrated cutoff. Hold the ADC in acquisition during calibration; an ADC whose
 sampling capacitor is disconnected at start-up makes the search settle on a code that is 10% or more
 off once the capacitor is connected.
+
+At a 3.6 V supply the switches, level shifters and inverters on VDDA carry the full supply between
+gate and channel, and up to 4.1 V at their switching edges, above the 3.3 V rating of hv gates;
+doc/datasheet_exposure.rst lists every such device and the supply current of each block (`make
+exposure`).
 
 Hold RST_N low for at least 5 us after VDDA, VLOGIC and IREF are valid, so that the tuning DAC and
 the filter's common mode have settled before the search starts. BAND must not change between reset
@@ -128,7 +133,9 @@ runs the tests and `signoff run` on each configuration in `signoff/`, and prints
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/ and planted faults in tests/faults/ |
 | layout/ | the core's drawing script (klayout.db) and its extraction |
-| doc/ | design review, design notes and the drawn core (core_layout.png, made by layout/core.py) |
+| model/ | the filter's Verilog-A model |
+| flow/ | the logic's OpenROAD flow script, its configuration and SDC |
+| doc/ | datasheet, design review, design notes, the model sweep record, the generated gate-exposure and block-current page, and the drawn core (core_layout.png, made by layout/core.py) |
 
 ## Layout
 
