@@ -14,7 +14,7 @@ run_name = $(CORNER)_$(run_temp)C_$(BAND)
 REVIEW_BENCHES := core_step trial_history cal_offset comparator_delay comparator_cin comparator_trim
 BLOCK_BENCHES := comparator_delay comparator_trim comparator_cin level_shift bias_op tune_dac_dc divider_dc input_select_tran logic_harness
 
-.PHONY: all rtl cal noise hd3 f3db test check-args clean review blocks cal-bands layout drc lvs-core pex pex-ac mismatch-benches dac-loop model model-sweep reset-test flow exposure
+.PHONY: all rtl cal noise hd3 f3db test check-args clean review blocks cal-bands layout drc lvs-core pex pex-ac mismatch-benches dac-loop model model-sweep reset-test flow exposure datasheet-runs datasheet-collect datasheet-plots datasheet
 
 all: rtl pex model
 
@@ -141,6 +141,21 @@ exposure: rtl pex
 		> $(EXPOSURE_OUT)/current.log 2>&1 || { tail -n 20 $(EXPOSURE_OUT)/current.log >&2; exit 1; }
 	@grep "^block_current typical" $(EXPOSURE_OUT)/current.log
 	python3 benches/exposure.py datasheet $(EXPOSURE_OUT)/fast $(EXPOSURE_OUT)/cold $(EXPOSURE_OUT)/current
+
+# datasheet runs of every band at every corner, their figures and plots (doc/datasheet.rst)
+# every datasheet run not yet recorded under run/datasheet, two ngspice runs at a time
+datasheet-runs: rtl pex
+	python3 scripts/datasheet_runs.py run
+
+# the figures of every run into run/datasheet/figures.json; fails on a missing figure or a failed run
+datasheet-collect:
+	python3 scripts/datasheet_runs.py collect
+
+# doc/datasheet_*.png from the runs' own records
+datasheet-plots:
+	python3 scripts/plot_datasheet.py
+
+datasheet: datasheet-runs datasheet-collect datasheet-plots
 
 # logic: the Icarus reset test and the stock OpenROAD flow
 reset-test: rtl

@@ -1,4 +1,4 @@
-"""Distortion bench: calibration, then a 200 kHz tone at the code found"""
+"""Distortion bench: calibration, then a tone at a fifth of the band's cutoff at the code found"""
 import os
 import sys
 from pathlib import Path
@@ -10,26 +10,33 @@ import gemsaf_bench as gb
 import measure
 import spice
 
-TONE_HZ = 200e3
+# a fifth of the band's cutoff, 200 kHz in the 1 MHz band where the row binds
+TONE_FRACTION = 0.2
+STEPS_PER_PERIOD = 2500
 AMPLITUDE_V = 0.075
 START_US = 3.0
 SETTLE_PERIODS = 3
 MEASURE_PERIODS = 4
 
-TONE_INPUTS = f"""
+
+def tone_inputs(tone_hz):
+    return f"""
 * common mode rising with the supply, then a 300 mVpp differential tone, 1 kOhm per pin
 Vcm cm 0 pwl(0 0 1u {{0.9*vdd}})
-Vinp inp_src cm sin(0 {AMPLITUDE_V} {TONE_HZ:g} {START_US:g}u)
-Vinn inn_src cm sin(0 {-AMPLITUDE_V} {TONE_HZ:g} {START_US:g}u)
+Vinp inp_src cm sin(0 {AMPLITUDE_V} {tone_hz:g} {START_US:g}u)
+Vinn inn_src cm sin(0 {-AMPLITUDE_V} {tone_hz:g} {START_US:g}u)
 Rinp inp_src inp_pin 1k
 Rinn inn_src inn_pin 1k
 """
 
-STOP_US = START_US + (SETTLE_PERIODS + MEASURE_PERIODS) / TONE_HZ * 1e6
-TONE_ANALYSIS = f"""
+
+def tone_analysis(tone_hz):
+    stop_us = START_US + (SETTLE_PERIODS + MEASURE_PERIODS) / tone_hz * 1e6
+    step_ns = 1e9 / tone_hz / STEPS_PER_PERIOD
+    return f"""
 .control
 save v(outp) v(outn)
-tran 2n {STOP_US:g}u 0 2n
+tran {step_ns:g}n {stop_us:g}u 0 {step_ns:g}n
 let diff = v(outp) - v(outn)
 wrdata tone.txt diff
 .endc
@@ -40,19 +47,21 @@ def main():
     corner = spice.corner()
     band = gb.band_from_env(os.environ)
     folder = corner["dir"]
-    print("hd3 bench: %s corner, %s band" % (corner["corner"], gb.BANDS[band][0]), flush=True)
+    tone_hz = TONE_FRACTION * gb.BANDS[band][1]
+    print("hd3 bench: %s corner, %s band, tone at %g Hz" % (corner["corner"], gb.BANDS[band][0], tone_hz), flush=True)
     gb.say_views(corner)
 
     # find the code on chip
     found = gb.calibrate(corner, band, folder)
 
     # tone at that code
-    spice.run(gb.static_deck(corner, band, found["code"], found["half"], TONE_INPUTS, TONE_ANALYSIS, ramp=True),
-              folder, "tone")
+    spice.run(gb.static_deck(corner, band, found["code"], found["half"], tone_inputs(tone_hz), tone_analysis(tone_hz),
+                             ramp=True), folder, "tone")
     data = np.loadtxt(Path(folder, "tone.txt"))
-    hd3 = measure.hd3_dbc(data[:, 0], data[:, 1], TONE_HZ, MEASURE_PERIODS)
+    hd3 = measure.hd3_dbc(data[:, 0], data[:, 1], tone_hz, MEASURE_PERIODS)
 
     print("code = %d" % found["code"])
+    print("tone_hz = %g" % tone_hz)
     print("hd3_dbc = %.2f" % hd3)
 
 

@@ -6,7 +6,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-RUN_LIMIT_S = 1500
 ERROR_WORDS = ("simulation(s) aborted", "Error:", "error:", "Timestep too small", "singular matrix", "Transient op")
 
 
@@ -50,12 +49,9 @@ def run(deck_text, folder, name, tolerate=None):
     log = folder / (name + ".log")
     print("running %s in %s" % (deck.name, folder), flush=True)
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=RUN_LIMIT_S)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError("%s ran past %d s" % (deck.name, RUN_LIMIT_S)) from error
     output = result.stdout + result.stderr
     log.write_text(output)
     if result.returncode != 0:

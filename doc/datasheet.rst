@@ -1,0 +1,501 @@
+Gemsaf datasheet
+================
+
+Gemsaf is a third-order Butterworth lowpass filter for the anti-alias input of a microcontroller's
+ADC, on IHP SG13G2. The core is a differential NMOS source follower with an embedded active
+inductor, a C-L-C ladder in one current-reused branch per side, so one tail current sets all three
+poles. After reset the IP trims its own offset, and a successive-approximation search picks the
+6-bit code of that current that puts the cutoff within 5% of 100 kHz, 500 kHz, 1 MHz or 5 MHz, as
+BAND[1:0] selects. Every figure below is taken on the code that this search found in the same run.
+
+.. figure:: core_layout.png
+   :width: 60%
+
+   The drawn filter core (made by layout/core.py).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 30 40
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDDA, VSS
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply and ground
+   * - VLOGIC
+     - supply
+     - 1.2 V ± 10%
+     - logic supply
+   * - INP, INN
+     - in
+     - common mode 0.9 VDDA
+     - filter input, characterised from 1 kOhm per pin
+   * - OUTP, OUTN
+     - out
+     - 0.50 ± 0.03 pF per side; common mode in the table below
+     - filter output
+   * - IREF
+     - in
+     - 1 uA into the pin
+     - reference current
+   * - CLK
+     - in
+     - VLOGIC
+     - 16 MHz clock
+   * - RST_N
+     - in
+     - VLOGIC
+     - reset, active low; a rising edge starts the calibration
+   * - BAND[1:0]
+     - in
+     - VLOGIC
+     - band
+   * - DONE
+     - out
+     - VLOGIC
+     - calibration done
+   * - CODE[5:0]
+     - out
+     - VLOGIC
+     - the code found
+
+Drive INP and INN at a common mode of 0.9 VDDA. The output sits three gate-source drops below the
+input, so its common mode moves with the corner and the band. The values below are printed by the
+cal bench's .ac operating point (output_cm_v) at the code found, and the 1 MHz band's come from the
+CI run named under Results. Set the ADC's input range to suit.
+
+.. list-table:: Output common mode (V)
+   :header-rows: 1
+
+   * - Band
+     - Typical
+     - Slow
+     - Fast
+   * - 100 kHz
+     - 1.60
+     - 1.09 (0 C)
+     - 2.18 (70 C)
+   * - 500 kHz
+     - 1.41
+     - 0.81
+     - 2.02
+   * - 1 MHz
+     - 1.32
+     - 0.73
+     - 1.91
+   * - 5 MHz
+     - 0.98
+     - 0.43
+     - 1.54
+
+Output load and the ADC
+-----------------------
+
+The rated load of 0.50 ± 0.03 pF per side is part of the last ladder capacitor, so the full rated
+load must stay connected from the release of RST_N until DONE rises, and whenever you need the
+calibrated cutoff. Hold the ADC in acquisition during calibration. An ADC whose sampling capacitor
+is disconnected during the search halves that load, and the cutoff then ends 10% or more low once
+the capacitor connects.
+
+Start-up and calibration
+------------------------
+
+Bring up VDDA, VLOGIC and IREF, with CLK running, and hold RST_N low for at least 5 us after all
+three are valid, so that the tuning DAC and the filter's common mode have settled before the search
+starts. Feed IREF from a source whose compliance ends at VDDA. Set BAND[1:0] before the release,
+and do not change it until DONE rises.
+
+On the release the IP switches its filter input from INP and INN to an internal tap divider, trims
+the comparator's offset through the filter, and then runs six trials of the search from the MSB.
+Each trial rests on one pair of taps, releases a differential step of 1.8% of VDDA (60 mV at
+3.3 V) on a clock edge, and samples the comparator a fixed number of cycles later. After the sixth
+trial a half-LSB cell is switched on, DONE rises, and the comparator and divider are switched off.
+The filter input then returns to INP and INN, and CODE[5:0] and DONE hold until the next reset.
+The signal on INP and INN is ignored until DONE.
+
+.. list-table:: Band timing at 16 MHz, in clock cycles counted from the release of RST_N
+   :header-rows: 1
+
+   * - BAND[1:0]
+     - Band
+     - Step to sample
+     - Rest before trials 1 to 6
+     - Start window
+     - Cycles to DONE
+     - Time to DONE
+   * - 00
+     - 100 kHz
+     - 50
+     - 270, 380, 300, 240, 240, 240
+     - 560
+     - 2532
+     - 158.3 us
+   * - 01
+     - 500 kHz
+     - 10
+     - 54, 76, 60, 48, 48, 48
+     - 112
+     - 508
+     - 31.8 us
+   * - 10
+     - 1 MHz
+     - 5
+     - 27, 38, 30, 24, 24, 24
+     - 56
+     - 255
+     - 15.9 us
+   * - 11
+     - 5 MHz
+     - 1
+     - 6, 8, 6, 5, 5, 5
+     - 56
+     - 99
+     - 6.2 us
+
+Every cal run below counted exactly these cycles to DONE. The figure shows one calibration from
+power-up at typical in the 1 MHz band (run cal_typical_27C_1MHZ, described under Results). The
+supplies ramp in the first microsecond and RST_N is released at 6.03 us. The comparator is high
+during part of the offset trim, and the code settles at 28 after the six trials.
+
+.. figure:: datasheet_calibration.png
+
+   One calibration at typical in the 1 MHz band: STEP, the differential output, the comparator's
+   output and the code against time.
+
+Results
+-------
+
+Every figure comes from a whole-circuit simulation in ngspice with the filter core as its extracted
+layout (capacitance only) and every other block (bias, tune_dac, divider, tgate, comparator,
+level_up, level_down and the kit buffers) as its schematic with estimated wire loads. The logic runs
+as RTL in d_cosim. Each run starts from a supply ramp, calibrates, and simulates again at the code
+found. No figure in these tables comes from the model. The model's own calibration in every band is
+in doc/model_sweep.rst.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - VDDA
+     - VLOGIC
+     - Temperature
+     - Resistors and capacitors
+   * - typical
+     - tt
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - -40 C (0 C in the 100 kHz band)
+     - wcs
+   * - fast
+     - ff
+     - 3.6 V
+     - 1.32 V
+     - 85 C (70 C in the 100 kHz band)
+     - bcs
+
+The 100 kHz band is specified from 0 to 70 C, so its slow and fast runs take those ends. The 1 MHz
+band's figures are copied from the CI run of README.md's results table (``.ci/run``, which runs
+``signoff run signoff/gemsaf.toml`` on a clean clone of commit ae88015, recorded in commit 23020c2
+on 2026-12-23). The other bands come from runs made with ``python3 scripts/datasheet_runs.py run``
+on the tree of commit bb8c368 on 2026-12-23. Commits up to 31483c2 landed while they ran, and change
+none of the circuits, benches or bench code paths that they use. Each such run is one command of the
+form::
+
+    signoff sim -j 1 signoff/gemsaf.toml BENCH --corner CORNER --at band=B --at temp=T --samples 0 --out run/datasheet/NAME
+
+and is named BENCH_CORNER_TEMP_BAND (for example ``cal_slow_0C_100KHZ``). ``python3
+scripts/datasheet_runs.py collect`` gathers every printed figure into run/datasheet/figures.json.
+A typical 1 MHz band run of the cal bench on the same tree (cal_typical_27C_1MHZ) gave the CI run's
+figures again: code 28, +0.632%, output common mode 1.3152 V.
+
+The cutoff is the -3 dB frequency of the .ac sweep at the code found, and its error is against the
+band's nominal frequency. The attenuation is read from the same sweep at five times the band's
+frequency, relative to the gain at 10 kHz (in the 1 MHz band this is the cal bench's figure at
+5 MHz). The noise bench integrates the input-referred density of a .noise run from 10 kHz to
+1 MHz in every band. The hd3 bench drives a 300 mVpp differential tone at 200 kHz in every band.
+The idd bench calibrates in the 5 MHz band whatever band it is given, and averages the VDDA current
+over 1 to 3 us after DONE with the comparator powered down.
+
+.. list-table:: 100 kHz band
+   :header-rows: 1
+   :widths: 30 12 12 12 24
+
+   * - Figure
+     - Typical, 27 C
+     - Slow, 0 C
+     - Fast, 70 C
+     - Run and view
+   * - Calibrated cutoff
+     - 96.75 kHz
+     - 95.44 kHz
+     - 98.34 kHz
+     - cal, extracted core
+   * - Cutoff error
+     - -3.25%
+     - -4.56%
+     - -1.66%
+     - cal, extracted core
+   * - Code found
+     - 25
+     - 25
+     - 28
+     - cal, extracted core
+   * - Cutoff error at the start code 32
+     - +5.88%
+     - +4.33%
+     - +3.17%
+     - cal, extracted core
+   * - Attenuation at 500 kHz
+     - 43.0 dB
+     - 42.8 dB
+     - 43.2 dB
+     - cal, extracted core
+   * - Input noise
+     - not run
+     - not run
+     - not run
+     - see below
+   * - HD3
+     - not measured
+     - not measured
+     - not measured
+     - see below
+   * - VDDA current
+     - not measured
+     - not measured
+     - not measured
+     - see below
+
+In the 100 kHz band each calibration runs 2532 cycles, each cal run took 16 to 20 minutes, and each
+of the cal, noise and hd3 benches repeats it, so only the cal bench was run, once per corner. The
+noise bench was therefore not run in this band. The hd3 bench cannot serve this band, because its
+200 kHz tone lies at twice the cutoff. The idd bench measures the 5 MHz band only.
+
+.. list-table:: 500 kHz band
+   :header-rows: 1
+   :widths: 30 12 12 12 24
+
+   * - Figure
+     - Typical, 27 C
+     - Slow, -40 C
+     - Fast, 85 C
+     - Run and view
+   * - Calibrated cutoff
+     - 494.4 kHz
+     - 480.0 kHz
+     - 497.8 kHz
+     - cal, extracted core
+   * - Cutoff error
+     - -1.12%
+     - -3.99%
+     - -0.43%
+     - cal, extracted core
+   * - Code found
+     - 26
+     - 16
+     - 31
+     - cal, extracted core
+   * - Cutoff error at the start code 32
+     - +6.04%
+     - +18.0%
+     - +0.19%
+     - cal, extracted core
+   * - Attenuation at 2.5 MHz
+     - 42.4 dB
+     - 42.6 dB
+     - 42.9 dB
+     - cal, extracted core
+   * - Input noise, 10 kHz to 1 MHz
+     - 301.4 uVrms
+     - 264.2 uVrms
+     - 350.9 uVrms
+     - noise, extracted core
+   * - Input noise, 10 kHz to 500 kHz
+     - 89.7 uVrms
+     - 76.9 uVrms
+     - 103.5 uVrms
+     - noise, extracted core
+   * - HD3, 300 mVpp at 200 kHz
+     - -39.0 dBc
+     - -34.0 dBc
+     - -42.6 dBc
+     - hd3, extracted core
+   * - VDDA current
+     - not measured
+     - not measured
+     - not measured
+     - see below
+
+The noise bench's band reaches twice this band's cutoff, where the input-referred density rises
+with the filter's loss. The second noise row integrates the density that the same runs wrote
+(input_noise.txt) up to the band's cutoff. The 200 kHz tone lies at 0.4 times this band's cutoff,
+against 0.2 times in the 1 MHz band where the specification's distortion limit applies. The noise
+and hd3 runs calibrated on their own and found the same codes as the cal runs. The idd bench
+measures the 5 MHz band only.
+
+.. list-table:: 1 MHz band (CI run)
+   :header-rows: 1
+   :widths: 30 12 12 12 24
+
+   * - Figure
+     - Typical, 27 C
+     - Slow, -40 C
+     - Fast, 85 C
+     - Run and view
+   * - Calibrated cutoff, from the error
+     - 1.006 MHz
+     - 0.974 MHz
+     - 1.002 MHz
+     - cal, extracted core
+   * - Cutoff error
+     - +0.63%
+     - -2.57%
+     - +0.19%
+     - cal, extracted core
+   * - Code found
+     - 28
+     - 19
+     - 31
+     - cal, extracted core
+   * - Cutoff error at the start code 32
+     - +4.83%
+     - +12.94%
+     - +0.78%
+     - cal, extracted core
+   * - Attenuation at 5 MHz
+     - 42.0 dB
+     - 42.3 dB
+     - 42.7 dB
+     - cal, extracted core
+   * - Passband peaking
+     - 0.000 dB
+     - 0.031 dB
+     - 0.000 dB
+     - cal, extracted core
+   * - Input noise, 10 kHz to 1 MHz
+     - 89.5 uVrms
+     - 77.2 uVrms
+     - 104.2 uVrms
+     - noise, extracted core
+   * - HD3, 300 mVpp at 200 kHz
+     - -59.3 dBc
+     - -54.3 dBc
+     - -63.1 dBc
+     - hd3, extracted core
+   * - VDDA current
+     - not measured
+     - not measured
+     - not measured
+     - see below
+
+The specification's limits apply in this band: the cutoff error within ±5%, at most 250 uVrms of
+input noise, HD3 at most -45 dBc, at least 35 dB at 5 MHz and at most 1 dB of peaking. The CI run
+gives the calibrated cutoff as its error only, so the cutoff row is computed from it. The idd bench
+measures the 5 MHz band only.
+
+.. list-table:: 5 MHz band
+   :header-rows: 1
+   :widths: 30 12 12 12 24
+
+   * - Figure
+     - Typical, 27 C
+     - Slow, -40 C
+     - Fast, 85 C
+     - Run and view
+   * - Calibrated cutoff
+     - 4.978 MHz
+     - 4.964 MHz
+     - 5.024 MHz
+     - cal, extracted core
+   * - Cutoff error
+     - -0.45%
+     - -0.71%
+     - +0.47%
+     - cal, extracted core
+   * - Code found
+     - 24
+     - 24
+     - 24
+     - cal, extracted core
+   * - Cutoff error at the start code 32
+     - +6.86%
+     - +6.33%
+     - +8.06%
+     - cal, extracted core
+   * - Attenuation at 25 MHz
+     - 42.4 dB
+     - 41.9 dB
+     - 42.7 dB
+     - cal, extracted core
+   * - Input noise, 10 kHz to 1 MHz
+     - 42.3 uVrms
+     - 36.3 uVrms
+     - 47.8 uVrms
+     - noise, extracted core
+   * - HD3, 300 mVpp at 200 kHz
+     - -84.8 dBc
+     - -85.2 dBc
+     - -79.6 dBc
+     - hd3, extracted core
+   * - VDDA current, comparator off
+     - 20.87 uA
+     - 20.81 uA
+     - 20.93 uA
+     - idd, extracted core
+
+The noise bench's band covers only the lowest fifth of this band, because its .noise sweep ends at
+1 MHz. The idd runs calibrated on their own, found code 24 at every corner, and gave the same
+cutoff errors as the cal runs. The specification allows at most 60 uA from VDDA in this band at
+typical.
+
+.. figure:: datasheet_response.png
+
+   Calibrated differential gain in every band at typical (runs cal_typical_27C_100KHZ,
+   cal_typical_27C_500KHZ, cal_typical_27C_1MHZ and cal_typical_27C_5MHZ).
+
+Noise
+-----
+
+The input-referred noise density in the 1 MHz band at typical, from the .noise sweep of run
+noise_typical_27C_1MHZ (89.49 uVrms from 10 kHz to 1 MHz, as in the CI run), is shown below. The
+source resistance of 1 kOhm per pin is included.
+
+.. figure:: datasheet_noise.png
+
+   Input-referred noise density at typical in the 1 MHz band.
+
+ngspice devices make no noise in a transient, so the calibration runs leave out the noise on each
+search decision. Its effect is estimated from .noise. A .noise run of the IP held in a search trial
+(divider, tap switches and comparator on, STEP high, code 28 and trim 30 as found by
+cal_typical_27C_1MHZ with the half-LSB cell off as during the trials, operating point started from
+the end of that run's calibration record) gives 132 uVrms of differential output noise from 10 kHz
+to 100 MHz. The filter's roll-off bounds it, so it grows by only 1.5% from 20 MHz (130 uVrms) to
+100 MHz, and a comparator with a narrower bandwidth sees less. Against the 58.9 mV differential
+output step of a trial, and with a cutoff error of 1.26 times a threshold error expressed as a
+fraction of the step, this is 0.28% of cutoff (one sigma) on each decision, at typical in the
+1 MHz band. The comparator's own noise is not included. The run is
+run/datasheet/decision_noise_typical_27C_1MHZ, made by ``python3 scripts/datasheet_runs.py run``
+on the tree of commit 31483c2 on 2026-12-23, whose circuits and bench code are those of bb8c368.
+
+.. include:: datasheet_exposure.rst
+
+Plots
+-----
+
+Every PNG of this datasheet except core_layout.png is made by scripts/plot_datasheet.py
+(``python3 scripts/plot_datasheet.py``) from the records that the runs above wrote: the calibrated
+sweeps (ac_calibrated.txt), the calibration record (calibration.txt) and the noise density
+(input_noise.txt) under run/datasheet.
