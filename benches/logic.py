@@ -360,11 +360,9 @@ def main():
 
         # model parameters from block simulations, as the model bench takes them
         print("logic bench: %s band: model parameters" % name, flush=True)
-        found = md.extract(corner, folder, band, comparator=comparator)
+        found, parameters = md.model_at(corner, folder, band, load_pf, comparator=comparator)
         comparator = {name: found[name] for name in ("table", "offset", "delays")}
         offset = found["offset"]
-        vos = (offset["offset_mv"] - offset["comparator_mv"] / found["gain"]) / 1000
-        parameters = fm.model_parameters(found["fit"], found["gain"], found["caps"], load_pf * 1e-12, found["vgs"], vos)
         law = tail_law(found["tails"])
         print("logic bench: %s band: tail %.4f uA + %.5f uA a code, worst residual %.2f%%"
               % (name, law["zero_a"] * 1e6, law["step_a"] * 1e6, law["residual_pct"]), flush=True)

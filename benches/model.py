@@ -25,10 +25,7 @@ def main():
     md.check_model()
 
     # parameters from block simulations
-    found = md.extract(corner, folder, band)
-    offset = found["offset"]
-    vos = (offset["offset_mv"] - offset["comparator_mv"] / found["gain"]) / 1000
-    parameters = fm.model_parameters(found["fit"], found["gain"], found["caps"], load_pf * 1e-12, found["vgs"], vos)
+    found, parameters = md.model_at(corner, folder, band, load_pf)
     print("model card: " + fm.model_card(parameters, found["fit"]["i_ref"]).replace("\n", "; "), flush=True)
 
     # trim and search on the model

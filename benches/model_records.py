@@ -66,10 +66,7 @@ def main():
     md.check_model()
 
     # parameters and calibration, as the model bench takes them
-    found = md.extract(corner, folder, band)
-    offset = found["offset"]
-    vos = (offset["offset_mv"] - offset["comparator_mv"] / found["gain"]) / 1000
-    parameters = fm.model_parameters(found["fit"], found["gain"], found["caps"], load_pf * 1e-12, found["vgs"], vos)
+    found, parameters = md.model_at(corner, folder, band, load_pf)
     result = md.calibrate_model(corner, folder, band, found, parameters, load_pf * 1e-12)
     vcm = 0.9 * corner["vdd"]
     print("code = %d" % result["code"])

@@ -115,8 +115,10 @@ Findings
        trim would pass a circuit whose trim is too short.
      - Fixed for transistors: cal_offset builds a three-sigma offset into the core and calibrates
        the whole circuit; comparator_trim measures range and step at every corner. The model must
-       take the measured range and step from comparator_trim at each corner; it is not built yet.
-     - cal_offset and comparator_trim (R3). Pending: model, mismatch.
+       take the measured range and step from comparator_trim at each corner: the model bench reads
+       the whole trim table, the offset and the decision delay at its corner.
+     - cal_offset and comparator_trim (R3); rows model_agreement and mismatch (model and mismatch
+       benches).
    * - S3
      - serious
      - The 5 MHz band can miss 5% while every 1 MHz row passes.
@@ -130,7 +132,7 @@ Findings
        cutoff ends more than 10% low once it connects.
      - The pin table in README.md states that the full rated load must be connected from reset
        release until DONE and whenever the calibrated cutoff is needed.
-     - The datasheet will repeat it (pending: datasheet).
+     - doc/datasheet.rst, Output load and the ADC.
    * - S5
      - serious
      - Every row can pass on the schematic core with no DRC or LVS gate.

@@ -354,6 +354,19 @@ def extract(corner, folder, band, full_table=True, comparator=None):
     return found
 
 
+def model_at(corner, folder, band, load_pf, comparator=None):
+    """Block simulations at this corner and the model card values made from them.
+
+    The input offset is what offset_sample finds for core and comparator, less the comparator's
+    own threshold referred to the input.
+    """
+    found = extract(corner, folder, band, comparator=comparator)
+    offset = found["offset"]
+    vos = (offset["offset_mv"] - offset["comparator_mv"] / found["gain"]) / 1000
+    parameters = fm.model_parameters(found["fit"], found["gain"], found["caps"], load_pf * 1e-12, found["vgs"], vos)
+    return found, parameters
+
+
 def comparator_parameters(corner, folder, full_table=True):
     """Trim table, offset of core plus comparator, and the delays, at this corner."""
     if full_table:
