@@ -207,12 +207,13 @@ in doc/model_sweep.rst.
      - bcs
 
 The 100 kHz band is specified from 0 to 70 C, so its slow and fast runs take those ends. The 1 MHz
-band's figures are copied from the CI run of README.md's results table (``.ci/run``, which runs
-``signoff run signoff/gemsaf.toml`` on a clean clone of commit ae88015, recorded in commit 23020c2
-on 2026-12-23). The other bands come from runs made with ``python3 scripts/datasheet_runs.py run``
-on the tree of commit bb8c368 on 2026-12-23. Commits up to 31483c2 landed while they ran, and change
-none of the circuits, benches or bench code paths that they use. Each such run is one command of the
-form::
+band's cal, noise and hd3 figures are copied from the CI run of README.md's results table
+(``.ci/run``, which runs ``signoff run signoff/gemsaf.toml`` on a clean clone of commit 18fb1f5, on
+2026-12-23). The other figures come from runs made with ``python3 scripts/datasheet_runs.py run``:
+the cal runs and the 500 kHz and 5 MHz noise runs on the tree of commit bb8c368, and the hd3 runs
+(with the tone at a fifth of the band), the idd runs in every band and the 100 kHz noise runs on the
+tree of commit 18fb1f5, all on 2026-12-23. The commits between them change none of the circuits, and
+of the bench code only the hd3 tone and the idd band. Each such run is one command of the form::
 
     signoff sim -j 1 signoff/gemsaf.toml BENCH --corner CORNER --at band=B --at temp=T --samples 0 --out run/datasheet/NAME
 
@@ -225,9 +226,10 @@ The cutoff is the -3 dB frequency of the .ac sweep at the code found, and its er
 band's nominal frequency. The attenuation is read from the same sweep at five times the band's
 frequency, relative to the gain at 10 kHz (in the 1 MHz band this is the cal bench's figure at
 5 MHz). The noise bench integrates the input-referred density of a .noise run from 10 kHz to
-1 MHz in every band. The hd3 bench drives a 300 mVpp differential tone at 200 kHz in every band.
-The idd bench calibrates in the 5 MHz band whatever band it is given, and averages the VDDA current
-over 1 to 3 us after DONE with the comparator powered down.
+1 MHz in every band. The hd3 bench drives a 300 mVpp differential tone at a fifth of the band's
+frequency (200 kHz in the 1 MHz band, where the specification's limit applies). The idd bench
+calibrates in the band it is given and averages the VDDA current over 1 to 3 us after DONE with the
+comparator powered down.
 
 .. list-table:: 100 kHz band
    :header-rows: 1

@@ -124,8 +124,8 @@ Findings
      - The 5 MHz band can miss 5% while every 1 MHz row passes.
      - Fixed: the idd bench also prints the 5 MHz cutoff error, held to ±5% by the row
        cal_error_5mhz at every corner. ``make cal-bands`` records every band at every corner.
-     - Row cal_error_5mhz (idd bench): +1.3% at typical, +3.1% at slow, +3.3% at fast. Every band
-       at every corner by ``make cal``, below.
+     - Row cal_error_5mhz (idd bench, CI run of commit 18fb1f5, extracted core): -0.45% at typical,
+       -0.71% at slow, +0.47% at fast. Every band at every corner in doc/datasheet.rst.
    * - S4
      - serious
      - An ADC whose sampling capacitor is disconnected during calibration halves C3's load, and the

@@ -27,7 +27,7 @@ body effect and fit a 3.0 V supply at -40 C.
 
 The filter core is the extracted layout (capacitance only, `make pex`); every other block is its
 schematic with estimated wire loads between blocks. The figures come from one run of `.ci/run` on a
-clean clone (commit ae88015, `signoff run signoff/gemsaf.toml`), in the 1 MHz band unless the row
+clean clone (commit 18fb1f5, `signoff run signoff/gemsaf.toml`), in the 1 MHz band unless the row
 names another. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and
 capacitors wcs) and fast (ff, 3.6 V, 85 C, bcs).
 
@@ -43,13 +43,14 @@ capacitors wcs) and fast (ff, 3.6 V, 85 C, bcs).
 | Passband peaking | at most 1 dB | 0.000 dB | 0.031 dB | 0.000 dB | cal |
 | VDDA current, 5 MHz band, comparator off | at most 60 uA at typical | 20.9 uA | | | idd |
 | Cutoff error after calibration, 5 MHz band | within ±5% | -0.45% | -0.71% | +0.47% | idd |
-| Late ringing over peak, every band, codes 0 and 63 | at most 0.01 | 4.7e-6 | 2.0e-6 | 5.2e-6 | impulse |
+| Late ringing over peak, every band, codes 0 and 63 | at most 0.01 | 3.8e-6 | 1.5e-6 | 2.5e-5 | impulse |
 | Tuning DAC loop phase margin | at least 45 deg | 59.6 deg | 61.6 deg | 57.1 deg | dac_loop |
 | Overload recovery, 1 V for 2 us, codes 0 and 63 | at most 20 periods | 4.75 | 5.33 | 4.24 | overload |
 | Calibrated error with mismatch, 20 samples at typical | within ±6% | -1.66% to +1.34% | | | cal |
 | Offset of core plus comparator before trim, 20 samples | within the trim's ±22 mV | -9.3 to +9.9 mV | | | offset_sample |
-| Model against the extracted core | within ±3% | -1.13% | -1.26% | -1.01% | model |
-| Calibrated error on the model, 20 mismatch samples | within ±6% | -0.20% to +2.41% | | | mismatch |
+| Model against the extracted core | within ±3% | -1.13% | -1.30% | -1.01% | model |
+| Calibrated error on the model, 20 mismatch samples | within ±6% | -0.20% to +2.63% | | | mismatch |
+| Logic bench failures around the model, every band | 0 | 0 | | | logic |
 | Outputs unknown after reset, Icarus, every band | 0 | 0 | | | reset |
 | Logic routing violations, stock OpenROAD flow | 0 | 0 | | | flow |
 | Logic setup / hold slack at 16 MHz, 5% derate | at least 0 ns | | 17.29 / 0.373 ns | 17.85 / 0.128 ns | flow |
@@ -57,10 +58,10 @@ capacitors wcs) and fast (ff, 3.6 V, 85 C, bcs).
 The crossings kept as rows calibrate at ss, 3.0 V, 85 C (code 54, -0.55% in the 1 MHz band; +2.21%
 in the 5 MHz band) and at ff, 3.6 V, -40 C (code 5, +1.14%; -1.54%). The stretch row (±2%) is met at
 typical and fast and missed at slow (-2.57%), where the search ends one code low at a coarse part of
-the range. The other crossings, run once outside CI, are in doc/design_review.rst. The mismatch row
-The model, mismatch, reset and flow rows come from `signoff sim` runs of those benches on the same
-circuits (the model and mismatch benches on the extracted core, typical, slow and fast), made before
-the CI run and not part of it. The logic bench stands in `signoff/pending`, which CI prints.
+the range. The other crossings, run once outside CI, are in doc/design_review.rst. The model,
+mismatch, logic, reset and flow rows are part of the same CI run; the model and mismatch rows take
+their parameters from block simulations of the extracted core and the schematics of the other
+blocks. The datasheet, doc/datasheet.rst, gives every band at every corner.
 
 ## Using the IP
 
