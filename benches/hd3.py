@@ -13,6 +13,8 @@ import spice
 # a fifth of the band's cutoff, 200 kHz in the 1 MHz band where the row binds
 TONE_FRACTION = 0.2
 STEPS_PER_PERIOD = 2500
+# Longer steps stall the isolbox diode during the supply ramp ("timestep too small").
+MAX_STEP_NS = 2.0
 AMPLITUDE_V = 0.075
 START_US = 3.0
 SETTLE_PERIODS = 3
@@ -32,7 +34,7 @@ Rinn inn_src inn_pin 1k
 
 def tone_analysis(tone_hz):
     stop_us = START_US + (SETTLE_PERIODS + MEASURE_PERIODS) / tone_hz * 1e6
-    step_ns = 1e9 / tone_hz / STEPS_PER_PERIOD
+    step_ns = min(1e9 / tone_hz / STEPS_PER_PERIOD, MAX_STEP_NS)
     return f"""
 .control
 save v(outp) v(outn)
