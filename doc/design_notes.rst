@@ -348,3 +348,11 @@ At ss, 3.6 V, -40 C the held-state deck of the 500 kHz band stopped 0.71 us into
 step too small at a core isolbox diode under KLU, and ran through in 72 s without it. The exposure
 bench runs a stalled ramp deck once more without KLU and says so.
 
+Tone step in the low bands
+--------------------------
+
+With its tone at a fifth of each band, the hd3 bench first scaled its time step with the tone's
+period, to 20 ns in the 100 kHz band and 4 ns in the 500 kHz band. Two of those runs (100 kHz at
+typical, 500 kHz at slow) stopped 0.5 to 0.7 us into the supply ramp with a time step too small at a
+core isolbox diode. The step is now at most 2 ns, as it always was in the 1 MHz band.
+

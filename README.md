@@ -104,7 +104,7 @@ release and DONE.
 
 You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with its d_cosim code model, OpenVAF, KLayout with
 its Python module (`PYTHON_EXE`), Magic, OpenROAD-flow-scripts under `FLOW_HOME`, Icarus Verilog,
-Python 3 with numpy, scipy and pytest, and the `signoff` command. `signoff` is the project's
+Python 3 with numpy, scipy and pytest (and matplotlib for the datasheet plots), and the `signoff` command. `signoff` is the project's
 sign-off: only its last line SIGNOFF PASS is signed off.
 
 Run the main job, the whole circuit from power-up through calibration and an .ac sweep at the code
@@ -121,7 +121,9 @@ any band; signoff's row verdicts are shown in the 1 MHz band only, where the row
 one saved sweep (each `make cal` saves its calibrated sweep there). `make review` records the
 design-review runs, `make blocks` runs every block bench at every corner, and `make cal-bands` runs
 the calibration in every band at every corner (the 100 kHz band at 0 C and 70 C at the slow and fast corners, the ends of its specified range). `.ci/run` installs what CI needs, builds the logic,
-runs the tests and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+runs the tests and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `make datasheet`
+makes the datasheet's runs in every band at every corner, collects their figures into
+run/datasheet/figures.json and draws its plots.
 
 ## Layout of the repository
 
