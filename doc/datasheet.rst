@@ -212,7 +212,8 @@ band's cal, noise and hd3 figures are copied from the CI run of README.md's resu
 2026-12-23). The other figures come from runs made with ``python3 scripts/datasheet_runs.py run``:
 the cal runs and the 500 kHz and 5 MHz noise runs on the tree of commit bb8c368, and the hd3 runs
 (with the tone at a fifth of the band), the idd runs in every band and the 100 kHz noise runs on the
-tree of commit 18fb1f5, all on 2026-12-23. The commits between them change none of the circuits, and
+tree of commit 18fb1f5, and the 500 kHz hd3 run at slow again on the tree of commit 6a44268, whose
+hd3 bench holds its time step to 2 ns, all on 2026-12-23. The commits between them change none of the circuits, and
 of the bench code only the hd3 tone and the idd band. Each such run is one command of the form::
 
     signoff sim -j 1 signoff/gemsaf.toml BENCH --corner CORNER --at band=B --at temp=T --samples 0 --out run/datasheet/NAME
@@ -265,26 +266,35 @@ comparator powered down.
      - 42.8 dB
      - 43.2 dB
      - cal, extracted core
-   * - Input noise
-     - not run
-     - not run
-     - not run
-     - see below
-   * - HD3
-     - not measured
-     - not measured
-     - not measured
-     - see below
-   * - VDDA current
-     - not measured
-     - not measured
-     - not measured
-     - see below
+   * - Input noise, 10 kHz to 100 kHz
+     - 87.8 uVrms
+     - 80.7 uVrms
+     - 98.2 uVrms
+     - noise, extracted core
+   * - Input noise, 10 kHz to 1 MHz
+     - 16.9 mVrms
+     - 15.8 mVrms
+     - 18.5 mVrms
+     - noise, extracted core
+   * - HD3, 300 mVpp at 20 kHz
+     - failed, see below
+     - -50.9 dBc
+     - -57.9 dBc
+     - hd3, extracted core
+   * - VDDA current, comparator off
+     - 9.28 uA
+     - 9.36 uA
+     - 9.22 uA
+     - idd, extracted core
 
-In the 100 kHz band each calibration runs 2532 cycles, each cal run took 16 to 20 minutes, and each
-of the cal, noise and hd3 benches repeats it, so only the cal bench was run, once per corner. The
-noise bench was therefore not run in this band. The hd3 bench cannot serve this band, because its
-200 kHz tone lies at twice the cutoff. The idd bench measures the 5 MHz band only.
+The noise bench's band reaches ten times this band's cutoff, where the input-referred density rises
+with the filter's loss; the first noise row integrates the density that the same runs wrote
+(input_noise.txt) up to the band's cutoff. The calibration of this band sits low: -4.56% at slow,
+0 C is within the specification's 5% but with the least margin of any band. The noise, hd3 and idd
+runs calibrated on their own and found the same codes as the cal runs. The hd3 run at typical
+(hd3_typical_27C_100KHZ, tree of 18fb1f5) stopped 0.49 us into its tone deck's supply ramp with a
+time step too small at a core isolbox diode; its rerun with the 2 ns step (tree of 6a44268) had not
+finished when this page was written, so this band has no HD3 figure at typical.
 
 .. list-table:: 500 kHz band
    :header-rows: 1
@@ -330,23 +340,21 @@ noise bench was therefore not run in this band. The hd3 bench cannot serve this 
      - 76.9 uVrms
      - 103.5 uVrms
      - noise, extracted core
-   * - HD3, 300 mVpp at 200 kHz
-     - -39.0 dBc
-     - -34.0 dBc
-     - -42.6 dBc
+   * - HD3, 300 mVpp at 100 kHz
+     - -56.1 dBc
+     - -50.7 dBc
+     - -60.7 dBc
      - hd3, extracted core
-   * - VDDA current
-     - not measured
-     - not measured
-     - not measured
-     - see below
+   * - VDDA current, comparator off
+     - 10.70 uA
+     - 10.61 uA
+     - 10.76 uA
+     - idd, extracted core
 
 The noise bench's band reaches twice this band's cutoff, where the input-referred density rises
 with the filter's loss. The second noise row integrates the density that the same runs wrote
-(input_noise.txt) up to the band's cutoff. The 200 kHz tone lies at 0.4 times this band's cutoff,
-against 0.2 times in the 1 MHz band where the specification's distortion limit applies. The noise
-and hd3 runs calibrated on their own and found the same codes as the cal runs. The idd bench
-measures the 5 MHz band only.
+(input_noise.txt) up to the band's cutoff. The noise, hd3 and idd runs calibrated on their own and
+found the same codes as the cal runs.
 
 .. list-table:: 1 MHz band (CI run)
    :header-rows: 1
@@ -397,16 +405,16 @@ measures the 5 MHz band only.
      - -54.3 dBc
      - -63.1 dBc
      - hd3, extracted core
-   * - VDDA current
-     - not measured
-     - not measured
-     - not measured
-     - see below
+   * - VDDA current, comparator off
+     - 12.90 uA
+     - 12.53 uA
+     - 13.02 uA
+     - idd, extracted core (datasheet run)
 
 The specification's limits apply in this band: the cutoff error within ±5%, at most 250 uVrms of
 input noise, HD3 at most -45 dBc, at least 35 dB at 5 MHz and at most 1 dB of peaking. The CI run
-gives the calibrated cutoff as its error only, so the cutoff row is computed from it. The idd bench
-measures the 5 MHz band only.
+gives the calibrated cutoff as its error only, so the cutoff row is computed from it. The current
+comes from the idd runs of the datasheet, which found the CI run's codes.
 
 .. list-table:: 5 MHz band
    :header-rows: 1
@@ -447,10 +455,10 @@ measures the 5 MHz band only.
      - 36.3 uVrms
      - 47.8 uVrms
      - noise, extracted core
-   * - HD3, 300 mVpp at 200 kHz
-     - -84.8 dBc
-     - -85.2 dBc
-     - -79.6 dBc
+   * - HD3, 300 mVpp at 1 MHz
+     - -73.2 dBc
+     - -32.7 dBc
+     - -80.5 dBc
      - hd3, extracted core
    * - VDDA current, comparator off
      - 20.87 uA
@@ -461,7 +469,11 @@ measures the 5 MHz band only.
 The noise bench's band covers only the lowest fifth of this band, because its .noise sweep ends at
 1 MHz. The idd runs calibrated on their own, found code 24 at every corner, and gave the same
 cutoff errors as the cal runs. The specification allows at most 60 uA from VDDA in this band at
-typical.
+typical. At slow (ss, 3.0 V, -40 C) a 300 mVpp tone at a fifth of this band's cutoff gives only
+-32.7 dBc of HD3: the tail's lowest VDS is 0.38 V there (0.91 V at typical), and the ladder's nodes
+swing into it. No row of the specification binds distortion in this band. On the model, HD3 falls
+by about 12 dB for each halving of the amplitude (doc/model_sweep.rst); no transistor run at a
+smaller amplitude was made in this band.
 
 .. figure:: datasheet_response.png
 
