@@ -212,9 +212,11 @@ band's cal, noise and hd3 figures are copied from the CI run of README.md's resu
 2026-12-23). The other figures come from runs made with ``python3 scripts/datasheet_runs.py run``:
 the cal runs and the 500 kHz and 5 MHz noise runs on the tree of commit bb8c368, and the hd3 runs
 (with the tone at a fifth of the band), the idd runs in every band and the 100 kHz noise runs on the
-tree of commit 18fb1f5, and the 500 kHz hd3 run at slow again on the tree of commit 6a44268, whose
-hd3 bench holds its time step to 2 ns, all on 2026-12-23. The commits between them change none of the circuits, and
-of the bench code only the hd3 tone and the idd band. Each such run is one command of the form::
+tree of commit 18fb1f5, the 500 kHz hd3 run at slow again on the tree of commit 6a44268, whose
+hd3 bench holds its time step to 2 ns, and the 100 kHz hd3 run at typical again, by its signoff sim
+command alone, on the tree of commit bb7cebf, whose hd3 bench is that of 6a44268, all on 2026-12-23.
+The commits between them change none of the circuits, and of the bench code only the hd3 tone and the
+idd band. Each such run is one command of the form::
 
     signoff sim -j 1 signoff/gemsaf.toml BENCH --corner CORNER --at band=B --at temp=T --samples 0 --out run/datasheet/NAME
 
@@ -277,7 +279,7 @@ comparator powered down.
      - 18.5 mVrms
      - noise, extracted core
    * - HD3, 300 mVpp at 20 kHz
-     - failed, see below
+     - -53.4 dBc
      - -50.9 dBc
      - -57.9 dBc
      - hd3, extracted core
@@ -291,10 +293,10 @@ The noise bench's band reaches ten times this band's cutoff, where the input-ref
 with the filter's loss; the first noise row integrates the density that the same runs wrote
 (input_noise.txt) up to the band's cutoff. The calibration of this band sits low: -4.56% at slow,
 0 C is within the specification's 5% but with the least margin of any band. The noise, hd3 and idd
-runs calibrated on their own and found the same codes as the cal runs. The hd3 run at typical
+runs calibrated on their own and found the same codes as the cal runs. The first hd3 run at typical
 (hd3_typical_27C_100KHZ, tree of 18fb1f5) stopped 0.49 us into its tone deck's supply ramp with a
-time step too small at a core isolbox diode; its rerun with the 2 ns step (tree of 6a44268) had not
-finished when this page was written, so this band has no HD3 figure at typical.
+time step too small at a core isolbox diode; the figure above is its rerun with the 2 ns step, read
+from that run's printout (code 25, tone_hz=20000, hd3_dbc=-53.36).
 
 .. list-table:: 500 kHz band
    :header-rows: 1

@@ -179,6 +179,4 @@ failures included, to doc/model_sweep.rst.
 
 `signoff/pending`, which CI prints, holds what signoff cannot check: its LVS reader does not know the
 kit's isolbox, so the core's LVS stands as a 'tool:' row and `make lvs-core`, the kit's KLayout deck
-with the isolbox ring joined to NWell, stands in for it. It also holds the one figure of the datasheet
-that no run has given yet: HD3 at typical in the 100 kHz band, whose run stopped in its supply ramp
-before the hd3 bench's time step was held to 2 ns.
+with the isolbox ring joined to NWell, stands in for it.
