@@ -124,7 +124,7 @@ Findings
      - The 5 MHz band can miss 5% while every 1 MHz row passes.
      - Fixed: the idd bench also prints the 5 MHz cutoff error, held to ±5% by the row
        cal_error_5mhz at every corner. ``make cal-bands`` records every band at every corner.
-     - Row cal_error_5mhz (idd bench, CI run of commit 18fb1f5, extracted core): -0.45% at typical,
+     - Row cal_error_5mhz (idd bench, CI run of commit 3dfa4fb, extracted core): -0.45% at typical,
        -0.71% at slow, +0.47% at fast. Every band at every corner in doc/datasheet.rst.
    * - S4
      - serious

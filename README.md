@@ -27,7 +27,7 @@ body effect and fit a 3.0 V supply at -40 C.
 
 The filter core is the extracted layout (capacitance only, `make pex`); every other block is its
 schematic with estimated wire loads between blocks. The figures come from one run of `.ci/run` on a
-clean clone (commit 18fb1f5, `signoff run signoff/gemsaf.toml`), in the 1 MHz band unless the row
+clean clone (commit 3dfa4fb, `signoff run signoff/gemsaf.toml`), in the 1 MHz band unless the row
 names another. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and
 capacitors wcs) and fast (ff, 3.6 V, 85 C, bcs).
 
@@ -43,7 +43,7 @@ capacitors wcs) and fast (ff, 3.6 V, 85 C, bcs).
 | Passband peaking | at most 1 dB | 0.000 dB | 0.031 dB | 0.000 dB | cal |
 | VDDA current, 5 MHz band, comparator off | at most 60 uA at typical | 20.9 uA | | | idd |
 | Cutoff error after calibration, 5 MHz band | within ±5% | -0.45% | -0.71% | +0.47% | idd |
-| Late ringing over peak, every band, codes 0 and 63 | at most 0.01 | 3.8e-6 | 1.5e-6 | 2.5e-5 | impulse |
+| Late ringing over peak, every band, codes 0 and 63 | at most 0.01 | 3.1e-6 | 2.1e-6 | 4.9e-6 | impulse |
 | Tuning DAC loop phase margin | at least 45 deg | 59.6 deg | 61.6 deg | 57.1 deg | dac_loop |
 | Overload recovery, 1 V for 2 us, codes 0 and 63 | at most 20 periods | 4.75 | 5.33 | 4.24 | overload |
 | Calibrated error with mismatch, 20 samples at typical | within ±6% | -1.66% to +1.34% | | | cal |
@@ -61,7 +61,9 @@ typical and fast and missed at slow (-2.57%), where the search ends one code low
 the range. The other crossings, run once outside CI, are in doc/design_review.rst. The model,
 mismatch, logic, reset and flow rows are part of the same CI run; the model and mismatch rows take
 their parameters from block simulations of the extracted core and the schematics of the other
-blocks. The datasheet, doc/datasheet.rst, gives every band at every corner.
+blocks. The late-ringing figures sit at the level of the simulator's numerical noise and differ between
+runs of the same circuits (at most 2.5e-5 in the CI run of 18fb1f5). The datasheet, doc/datasheet.rst,
+gives every band at every corner.
 
 ## Using the IP
 
