@@ -29,14 +29,11 @@ build/rtl/gemsaf_cal.vvp: rtl/gemsaf_cal.sv rtl/gemsaf_cal_cosim.sv
 # core drawing and its picture
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= /opt/eda/bin/python3
-# The kit's PCell library writes and deletes fixed names in the temporary folder as it loads, so
-# each tree gives it its own folder; two trees building at once otherwise delete each other's files.
-KLAYOUT_RUN = mkdir -p build/tmp && TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KLAYOUT_KIT) $(PYTHON_EXE)
 
 layout: build/gds/core.gds
 
 build/gds/core.gds: layout/core.py
-	$(KLAYOUT_RUN) layout/core.py
+	KLAYOUT_PATH=$(KLAYOUT_KIT) $(PYTHON_EXE) layout/core.py
 
 # The kit's main and maximal decks on one thread; density is judged on the whole chip, not the block.
 drc: build/gds/core.gds
@@ -70,7 +67,7 @@ lvs-core: build/gds/core.gds
 pex: build/pex/core.spice
 
 build/pex/core.spice: build/gds/core.gds circuits/core.sp
-	$(KLAYOUT_RUN) layout/core.py pex
+	KLAYOUT_PATH=$(KLAYOUT_KIT) $(PYTHON_EXE) layout/core.py pex
 
 # core_alone_ac at typical on the schematic, then the same deck on the extracted core
 pex-ac: pex

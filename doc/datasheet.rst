@@ -209,8 +209,8 @@ in doc/model_sweep.rst.
 The 100 kHz band is specified from 0 to 70 C, so its slow and fast runs take those ends. The 1 MHz
 band's cal, noise and hd3 figures are copied from the CI run of README.md's results table
 (``.ci/run``, which runs ``signoff run signoff/gemsaf.toml`` on a clean clone of commit 3dfa4fb, on
-2026-12-23; the CI run of 18fb1f5 gave the same figures). The other figures come from runs made with ``python3 scripts/datasheet_runs.py run``:
-the cal runs and the 500 kHz and 5 MHz noise runs on the tree of commit bb8c368, and the hd3 runs
+2026-12-23; the CI run of 18fb1f5 gave the same figures). The other figures come from runs made
+with ``python3 scripts/datasheet_runs.py run``: the cal runs and the 500 kHz and 5 MHz noise runs on the tree of commit bb8c368, and the hd3 runs
 (with the tone at a fifth of the band), the idd runs in every band and the 100 kHz noise runs on the
 tree of commit 18fb1f5, the 500 kHz hd3 run at slow again on the tree of commit 6a44268, whose
 hd3 bench holds its time step to 2 ns, and the 100 kHz hd3 run at typical again, by its signoff sim

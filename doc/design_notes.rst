@@ -356,7 +356,6 @@ period, to 20 ns in the 100 kHz band and 4 ns in the 500 kHz band. Two of those 
 typical, 500 kHz at slow) stopped 0.5 to 0.7 us into the supply ramp with a time step too small at a
 core isolbox diode. The step is now at most 2 ns, as it always was in the 1 MHz band.
 
-
 Parallel layout builds
 ----------------------
 
@@ -364,5 +363,5 @@ A CI run of bb7cebf failed the c2_bottom_plate fault: its build, make pex in its
 stopped as it imported the kit's PCell library. The library writes each preprocessed PCell module to
 a fixed name in the temporary folder and deletes it after loading, and the ladder_reversed fault's
 make pex ran the same import at the same time. Four trees building at once failed 4 of 20 rounds.
-The Makefile now gives every KLayout run its own temporary folder, build/tmp, and 24 such rounds ran
-without a failure.
+layout/core.py now points the temporary folder at build/tmp of its own tree before it imports the
+library, and 24 such rounds ran without a failure.

@@ -8,11 +8,18 @@ import re
 import struct
 import subprocess
 import sys
+import tempfile
 import zlib
 from pathlib import Path
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
 sys.path += [str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
+
+# The kit's PCell library writes and deletes fixed names in the temporary folder as it loads, so
+# each tree gives it a folder of its own; two trees building at once otherwise delete each other's files.
+TEMPORARY = Path(__file__).resolve().parent.parent / "build" / "tmp"
+TEMPORARY.mkdir(parents=True, exist_ok=True)
+tempfile.tempdir = str(TEMPORARY)
 
 import pya  # noqa: E402
 import klayout.lay as lay  # noqa: E402
