@@ -199,6 +199,32 @@ def worst(values, mask):
     return float(values[pick]), int(pick)
 
 
+def excursion(time, values, mask, level):
+    """The highest excursion of abs(values) above level within the mask, as (height, duration).
+
+    The duration runs between the level crossings around that excursion's peak, interpolated
+    between points. No excursion gives (0, 0).
+    """
+    indices = np.nonzero(mask)[0]
+    if not len(indices):
+        raise spice.SimulationError("empty phase")
+    magnitude = np.abs(values)
+    above = indices[magnitude[indices] > level]
+    if not len(above):
+        return 0.0, 0.0
+    runs = np.split(above, np.nonzero(np.diff(above) > 1)[0] + 1)
+    run = max(runs, key=lambda points: magnitude[points].max())
+
+    def crossing(inside, outside):
+        fraction = (magnitude[inside] - level) / (magnitude[inside] - magnitude[outside])
+        return time[inside] + fraction * (time[outside] - time[inside])
+
+    first, last = run[0], run[-1]
+    start = crossing(first, first - 1) if first > 0 and mask[first - 1] else time[first]
+    end = crossing(last, last + 1) if last + 1 < len(time) and mask[last + 1] else time[last]
+    return float(magnitude[run].max() - level), float(end - start)
+
+
 def settle_points(time, mask, margin=SETTLE_MARGIN_S):
     """In every run of the mask, the last point at least the margin before the run ends.
 

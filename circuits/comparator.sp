@@ -34,8 +34,10 @@ xcs y x vdd vdd sg13_hv_pmos w=6u l=0.45u ng=3 ; copy of the mirror, 20 uA at ba
 xcsl_ref nstack mir vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; one finger of xcs on the mirror gate, 7 uA
 xcsl_c nstack nstack nload vss sg13_hv_nmos w=2u l=1u ng=1 ; lifts the replica drain toward the level of y
 xcsl_d nload nload vss vss sg13_hv_nmos w=2u l=2u ng=1 ; sink reference, L=2u for low output conductance
-xcsl_m ysw nload vss vss sg13_hv_nmos w=6u l=2u ng=3 ; three fingers of xcsl_d, so the sink equals the CS current
-xcsl_s y en ysw vss sg13_hv_nmos w=4u l=0.45u ng=1 ; enable switch
+* The enable switch sits below the sink, so that its gate edge at enable does not lift y above
+* VDDA; above the sink it kicked y to 3.74 V at 3.6 V.
+xcsl_m y nload ysw vss sg13_hv_nmos w=6u l=2u ng=3 ; three fingers of xcsl_d, so the sink equals the CS current
+xcsl_s ysw en vss vss sg13_hv_nmos w=12u l=0.45u ng=3 ; enable switch, wide so that its drop barely degenerates the sink
 xcsl_r y vt vss rppd w=0.5u l=36u ; about 19 kOhm to the trip replica, gain near 4 with y centred on the inverter trip
 xy_off y en vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 ; holds out low when disabled
 
