@@ -256,8 +256,9 @@ def gate_voltages(device, vectors):
     return device["sign"] * vgs, device["sign"] * (vgs - vds)
 
 
-def phase_worsts(devices, vectors, masks, band):
-    """For every device and phase, the worst vgs and vgd with their times."""
+def phase_worsts(devices, vectors, masks, band, supply):
+    """For every device and phase, the worst vgs and vgd with their times, and the highest edge
+    of either above the supply with its duration."""
     time = vectors["time"]
     table = {}
     for device in devices:
@@ -270,6 +271,8 @@ def phase_worsts(devices, vectors, masks, band):
             entry[phase] = {"vgs": vgs_worst, "vgd": vgd_worst, "t_vgs": float(time[at_vgs]),
                             "t_vgd": float(time[at_vgd]), "vgs_settled": worst(vgs, ends)[0],
                             "vgd_settled": worst(vgd, ends)[0], "band": band}
+            edges = [excursion(time, values, masks[phase], supply) for values in (vgs, vgd)]
+            entry[phase]["edge_v"], entry[phase]["edge_s"] = max(edges)
         table[device["instance"]] = entry
     return table
 
@@ -289,6 +292,8 @@ def merge(total, table):
                     kept[phase]["band_" + name] = values["band"]
                 if abs(values[name + "_settled"]) > abs(kept[phase][name + "_settled"]):
                     kept[phase][name + "_settled"] = values[name + "_settled"]
+            if values.get("edge_v", 0.0) > kept[phase].get("edge_v", 0.0):
+                kept[phase]["edge_v"], kept[phase]["edge_s"] = values["edge_v"], values["edge_s"]
     for entry in total.values():
         for values in entry.values():
             values.setdefault("band_vgs", values["band"])
@@ -517,7 +522,7 @@ def run_search(corner, band, folder, devices):
           % (found["trim"], found["code"], found["half"], found["cycles"]), flush=True)
     vectors = read_raw(Path(folder, RAW_NAME))
     masks = search_phases(vectors, corner["vlogic"])
-    table = phase_worsts(devices, vectors, masks, band)
+    table = phase_worsts(devices, vectors, masks, band, corner["vdd"])
     Path(folder, RAW_NAME).unlink()
     return found, table
 
@@ -536,7 +541,7 @@ def run_held(corner, band, folder, devices):
             + gb.analog("comp_idle") + control + ".end\n")
     run_deck(deck, folder, "held_%s" % gb.BANDS[band][0].lower())
     vectors = read_raw(Path(folder, RAW_NAME))
-    table = phase_worsts(devices, vectors, held_phases(vectors["time"], HELD_STATES), band)
+    table = phase_worsts(devices, vectors, held_phases(vectors["time"], HELD_STATES), band, corner["vdd"])
     Path(folder, RAW_NAME).unlink()
     print("held states: %s band done" % gb.BANDS[band][0], flush=True)
     return table
@@ -619,7 +624,8 @@ def exposure_rows(results):
     for result in results:
         for device in result["devices"]:
             key = (device["block"], device["role"], device["leaf"])
-            group = groups.setdefault(key, {"instances": set(), "exposed": set(), "worst": None, "settled": 0.0})
+            group = groups.setdefault(key, {"instances": set(), "exposed": set(), "worst": None, "settled": 0.0,
+                                            "edge": (0.0, 0.0)})
             group["instances"].add(device["instance"])
             for phase in PHASES:
                 values = device["phases"][phase]
@@ -627,6 +633,7 @@ def exposure_rows(results):
                     continue
                 group["exposed"].add(device["instance"])
                 group["settled"] = max(group["settled"], settled(values))
+                group["edge"] = max(group["edge"], (values.get("edge_v", 0.0), values.get("edge_s", 0.0)))
                 candidate = (exposure(values), abs(values["vgs"]), abs(values["vgd"]), phase, result["corner_name"])
                 if group["worst"] is None or candidate[0] > group["worst"][0]:
                     group["worst"] = candidate
@@ -636,7 +643,9 @@ def exposure_rows(results):
             continue
         _, vgs, vgd, phase, corner = group["worst"]
         device = "%s (%d of %d)" % (leaf, len(group["exposed"]), len(group["instances"]))
-        rows.append([device, block, role, "%.2f" % vgs, "%.2f" % vgd, "%.2f" % group["settled"], phase, corner])
+        height, duration = group["edge"]
+        edge = "%.0f mV for %.2f ns" % (height * 1e3, duration * 1e9) if height > 0 else "none"
+        rows.append([device, block, role, "%.2f" % vgs, "%.2f" % vgd, "%.2f" % group["settled"], edge, phase, corner])
     return rows
 
 
@@ -729,7 +738,8 @@ def write_datasheet(fast_folder, cold_folder, current_folder, commit):
     text.append("")
     text.append(list_table("Gate-source exposure above %.1f V" % rating,
                            ["Device (instances over the rating)", "Block", "Role", "Worst abs(vgs) (V)",
-                            "Worst abs(vgd) (V)", "Settled (V)", "Phase", "Corner"], rows, [14, 10, 20, 8, 8, 8, 12, 12]))
+                            "Worst abs(vgd) (V)", "Settled (V)", "Highest edge above VDDA", "Phase", "Corner"], rows,
+                           [14, 10, 18, 8, 8, 8, 12, 10, 12]))
     text.append(
         "While VDDA ramps, the bench's ideal IREF source drives the pin to %.1f V (%s, %s) before the bias "
         "conducts, which puts %s over the rating during the ramp alone. A real reference cannot drive the pin "

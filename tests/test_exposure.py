@@ -183,11 +183,13 @@ def test_settled_values_ignore_an_edge_overshoot():
     masks["trim"][2000:] = True
     for phase in exposure.PHASES[2:]:
         masks[phase][2990:] = True
-    table = exposure.phase_worsts([{"instance": "d", "spice": "n1", "sign": 1}], vectors, masks, 2)
+    table = exposure.phase_worsts([{"instance": "d", "spice": "n1", "sign": 1}], vectors, masks, 2, 3.6)
     assert table["d"]["trim"]["vgs"] == pytest.approx(4.0)
     assert table["d"]["trim"]["vgs_settled"] == pytest.approx(3.6)
     assert table["d"]["trim"]["t_vgs"] == pytest.approx(2e-6)
     assert table["d"]["reset"]["vgs"] == pytest.approx(0.0)
+    assert table["d"]["trim"]["edge_v"] == pytest.approx(0.4)
+    assert table["d"]["reset"]["edge_v"] == 0.0
 
 
 def entry(vgs, vgd, band):
@@ -250,7 +252,7 @@ def test_exposure_rows_group_instances_and_take_the_worst_corner():
     cold = exposure_result("cold", {"xip.xla.xyn": (3.5, 0.0), "xip.xlb.xyn": (0.0, -3.65), "xip.xla.xyp": (1.0, 1.0)})
     for order in ((fast, cold), (cold, fast)):
         rows = exposure.exposure_rows(list(order))
-        assert rows == [["xyn (2 of 2)", "level_up", "Output buffers", "0.00", "3.65", "3.29", "after DONE", "cold"]]
+        assert rows == [["xyn (2 of 2)", "level_up", "Output buffers", "0.00", "3.65", "3.29", "none", "after DONE", "cold"]]
 
 
 def test_metered_top_meters_every_block():

@@ -51,3 +51,26 @@ def test_no_excursion_gives_zero():
 def test_excursion_in_an_empty_phase_fails():
     with pytest.raises(spice.SimulationError):
         exposure.excursion(TIME, TIME, np.zeros(len(TIME), bool), 3.6)
+
+
+def phase_entry(vgs, edge_v, edge_s):
+    return {"vgs": vgs, "vgd": 0.0, "t_vgs": 1.0, "t_vgd": 1.0, "vgs_settled": 3.6, "vgd_settled": 0.0,
+            "band": 2, "edge_v": edge_v, "edge_s": edge_s}
+
+
+def test_merge_keeps_the_higher_edge_either_order():
+    low = {"d": {"trim": phase_entry(3.7, 0.1, 2e-9)}}
+    high = {"d": {"trim": phase_entry(3.8, 0.2, 1e-9)}}
+    for first, second in ((low, high), (high, low)):
+        total = exposure.merge(exposure.merge({}, first), second)
+        assert (total["d"]["trim"]["edge_v"], total["d"]["trim"]["edge_s"]) == (0.2, 1e-9)
+
+
+def test_exposure_rows_give_the_highest_edge():
+    phases = {phase: phase_entry(0.1, 0.0, 0.0) for phase in exposure.PHASES}
+    phases["trim"] = phase_entry(3.75, 0.15, 0.8e-9)
+    result = {"corner_name": "cold", "rating_v": 3.3,
+              "devices": [{"instance": "xip.xcomp.xinvn", "block": "comparator", "role": "Output inverter",
+                           "leaf": "xinvn", "phases": phases}]}
+    rows = exposure.exposure_rows([result])
+    assert rows[0][6] == "150 mV for 0.80 ns"
