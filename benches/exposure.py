@@ -23,6 +23,8 @@ PHASES = ("reset", "trim", "trial, step low", "trial, step high", "after DONE")
 POWER_UP = "power-up"
 SUPPLY_RAMP_S = 1e-6
 SETTLE_MARGIN_S = 20e-9
+# edges more than this above VDDA are counted apart
+EDGE_MARGIN_V = 0.1
 # ZERO and CAL rise a buffer delay after RST_N, so a state shorter than this is a skew between
 # logic outputs and belongs to the phase that follows it
 SKEW_S = 5e-9
@@ -719,7 +721,8 @@ def write_datasheet(fast_folder, cold_folder, current_folder, commit):
         "from its PSP model at every time point, so switching overshoot counts. The model takes as source "
         "whichever channel terminal acts as one at that instant, so the two voltage columns pair the gate "
         "with each of its channel terminals, and the larger of the two is what the rating bounds. The "
-        "settled column gives the largest held value, taken 20 ns before each phase ends."
+        "settled column gives the largest held value, taken 20 ns before each phase ends, and the edge "
+        "column the highest excursion of either voltage above VDDA, with the time it stays above VDDA."
         % band_words(fast["band_searched"]))
     text.append("")
     text.append(
@@ -731,6 +734,15 @@ def write_datasheet(fast_folder, cold_folder, current_folder, commit):
         "No device of %s exceeds the rating. The highest value that stays below it is %.3f V, on %s (%s)."
         % (words_list(["the %s (at most %.2f V)" % item for item in quiet]) if quiet else "any block",
            below[0], below[1]["instance"], below[2]["corner_name"]))
+    edges = [(device["phases"][phase].get("edge_v", 0.0), device["phases"][phase].get("edge_s", 0.0), device, result)
+             for result in results for device in result["devices"] for phase in PHASES]
+    highest = max(edges, key=lambda item: item[0])
+    text[-1] += (
+        " The level shifters switch their outputs falling edge first and the comparator enables below its "
+        "output sink, so that no edge lifts a gate or a switched node above VDDA: %d devices rise more than "
+        "%.0f mV above VDDA at some edge, and the highest edge is %.0f mV above VDDA for %.2f ns, on %s (%s)."
+        % (len({item[2]["instance"] for item in edges if item[0] > EDGE_MARGIN_V}), EDGE_MARGIN_V * 1e3,
+           highest[0] * 1e3, highest[1] * 1e9, highest[2]["instance"], highest[3]["corner_name"]))
     text.append("")
     text.append(
         "Each row below is one device of a cell, with the number of its instances that exceed the rating. "
