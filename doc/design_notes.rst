@@ -365,3 +365,27 @@ a fixed name in the temporary folder and deletes it after loading, and the ladde
 make pex ran the same import at the same time. Four trees building at once failed 4 of 20 rounds.
 layout/core.py now points the temporary folder at build/tmp of its own tree before it imports the
 library, and 24 such rounds ran without a failure.
+
+Edges above VDDA
+----------------
+
+The exposure bench at ss, 3.6 V, -40 C (commit 61c40c6) put 4.08 V across the gates of the input
+select's switches, 0.48 V above VDDA, at the reset release. The divider's taps sit at VDDA while it is
+off, and at the release the level shifters raised the NMOS gates of the cal and zero switches about
+0.4 ns before they lowered the PMOS gates, so the switch charge lifted the taps and the switch tree by
+up to 0.48 V. Each level shifter's latch node also went 0.44 V below VSS and 0.19 V above VDDA, pushed
+through the gate-drain capacitance of the pull-down whose gate took the input edge. Fix: both
+pull-downs are now switched at their sources with their gates on VLOGIC (a kit-sized lv inverter
+gives the second source), and each output follows the latch node that falls fast when that output
+must fall. Both outputs then fall first, a switch turns on with its PMOS gate and off with its NMOS
+gate first, and the charge pushes the taps down, away from VDDA. A held-state run of the same deck
+kept every tap and switch node at or below 3.602 V.
+
+The comparator's output node y then went to 3.74 V when the comparator was enabled, lifted by the
+gate of its enable switch, which sat between y and the output sink. The switch now sits below the
+sink, widened to 12 um so that its drop does not shift the threshold: at code 32 the threshold
+moved from 0.7 to 1.3 mV to 1.7 to 1.9 mV over the corners, the delay fell by 0.3 ns, and the output
+glitch at enable fell from 1.2 V to 5 mV (comparator_delay and comparator_trim, every corner).
+A second exposure run at ss, 3.6 V, -40 C with the new level shifters showed at most 3.746 V, on
+that comparator node, before this change. The remaining exposure is the full supply across gates
+that swing rail to rail, which doc/datasheet_exposure.rst lists.
