@@ -1,9 +1,18 @@
 # Gemsaf build and benches
 
 CORNER ?= typical
-TEMP ?=
+# TEMP is taken from the command line only, as an environment's TEMP names a temporary folder.
+ifneq ($(origin TEMP),command line)
+TEMP :=
+endif
 BAND ?= 1MHZ
 CSV ?= run/ac.csv
+
+# The arguments stay in make. GNU make exports command-line variables to every recipe and passes
+# them to sub-makes, and tools read them: iverilog and others take TEMP as their temporary folder,
+# and the flow's own make reads CORNER. Recipes name each argument they pass on.
+unexport CORNER TEMP BAND CSV
+MAKEOVERRIDES :=
 CORNERS := typical slow fast
 BANDS := 100KHZ 500KHZ 1MHZ 5MHZ
 band_index = $(if $(filter 100KHZ,$(1)),0,$(if $(filter 500KHZ,$(1)),1,$(if $(filter 1MHZ,$(1)),2,$(if $(filter 5MHZ,$(1)),3,))))
