@@ -13,6 +13,7 @@ CSV ?= run/ac.csv
 # and the flow's own make reads CORNER. Recipes name each argument they pass on.
 unexport CORNER TEMP BAND CSV
 MAKEOVERRIDES :=
+
 CORNERS := typical slow fast
 BANDS := 100KHZ 500KHZ 1MHZ 5MHZ
 band_index = $(if $(filter 100KHZ,$(1)),0,$(if $(filter 500KHZ,$(1)),1,$(if $(filter 1MHZ,$(1)),2,$(if $(filter 5MHZ,$(1)),3,))))
@@ -174,10 +175,33 @@ flow:
 	python3 flow/run_flow.py
 
 # argument checks, before anything is written
+# They run while make reads this file, so a wrong argument stops it (exit 2) before any recipe.
+# TEMP must lie where the kit's models hold: their temperature coefficients are extracted from
+# -40 C to 125 C (SG13G2 Process Specification, section 1.2).
+TEMP_MIN := -40
+TEMP_MAX := 125
+ARGUMENT_GOALS := check-args cal noise hd3
+without_number_characters = $(subst .,,$(subst -,,$(subst 0,,$(subst 1,,$(subst 2,,$(subst 3,,$(subst 4,,$(subst 5,,$(subst 6,,$(subst 7,,$(subst 8,,$(subst 9,,$(1)))))))))))))
+one_of = $(if $(filter-out 1,$(words $(2))),$(1) '$(2)' is not one word; give one of $(3),$(if $(filter $(2),$(3)),,$(1) '$(2)' is unknown; give one of $(3)))
+temp_error = $(if $(filter-out 1,$(words $(TEMP))),TEMP '$(TEMP)' is not one word; give a temperature in C, \
+	$(if $(call without_number_characters,$(TEMP)),TEMP '$(TEMP)' is not a number in C, \
+	$(shell awk 'BEGIN { t = "$(TEMP)"; if (t !~ /^-?[0-9]+(\.[0-9]+)?$$/) print "TEMP " t " is not a number in C"; \
+		else if (t + 0 < $(TEMP_MIN) || t + 0 > $(TEMP_MAX)) print "TEMP " t " C is outside the range of the kit models, $(TEMP_MIN) to $(TEMP_MAX) C" }')))
+
+ifneq ($(filter $(ARGUMENT_GOALS),$(MAKECMDGOALS)),)
+ifneq ($(call one_of,CORNER,$(CORNER),$(CORNERS)),)
+$(error $(call one_of,CORNER,$(CORNER),$(CORNERS)))
+endif
+ifneq ($(call one_of,BAND,$(BAND),$(BANDS)),)
+$(error $(call one_of,BAND,$(BAND),$(BANDS)))
+endif
+ifneq ($(and $(TEMP),$(strip $(temp_error))),)
+$(error $(strip $(temp_error)))
+endif
+endif
+
 check-args:
-	@test -n "$(filter $(CORNER),$(CORNERS))" || { echo "error: unknown CORNER '$(CORNER)'; valid: $(CORNERS)" >&2; exit 2; }
-	@test -n "$(filter $(BAND),$(BANDS))" || { echo "error: unknown BAND '$(BAND)'; valid: $(BANDS)" >&2; exit 2; }
-	@echo "$(run_temp)" | grep -Eq '^-?[0-9]+(\.[0-9]+)?$$' || { echo "error: TEMP '$(TEMP)' is not a number in C" >&2; exit 2; }
+	@echo "arguments: $(CORNER) corner, $(run_temp) C, $(BAND) band"
 
 # whole circuit from power-up, then the named analysis at the code found
 # signoff judges every printed figure against the 1 MHz band's rows, so its exit status is not this

@@ -43,3 +43,42 @@ def test_arguments_do_not_reach_the_recipes(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "TEMP=[] CORNER=[] BAND=[]" in result.stdout
     assert "27" not in result.stdout.split("MAKEFLAGS=")[1]
+
+
+# Argument checks
+
+@pytest.mark.parametrize("goal", ["cal", "noise", "hd3"])
+@pytest.mark.parametrize("argument, message", [
+    ("CORNER=slow typical", "CORNER 'slow typical' is not one word"),
+    ("CORNER=nokit", "CORNER 'nokit' is unknown"),
+    ("BAND=1MHZ 5MHZ", "BAND '1MHZ 5MHZ' is not one word"),
+    ("BAND=2MHZ", "BAND '2MHZ' is unknown"),
+    ("TEMP=200", "TEMP 200 C is outside the range of the kit models, -40 to 125 C"),
+    ("TEMP=-41", "TEMP -41 C is outside"),
+    ("TEMP=125.5", "TEMP 125.5 C is outside"),
+    ("TEMP=27 85", "TEMP '27 85' is not one word"),
+    ("TEMP=hot", "TEMP 'hot' is not a number"),
+    ("TEMP=2-7", "TEMP 2-7 is not a number"),
+])
+def test_a_wrong_argument_stops_make_before_anything_is_written(tmp_path, goal, argument, message):
+    tree = clean_tree(tmp_path)
+    result = make(tree, goal, argument)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert sorted(path.name for path in tree.iterdir()) == ["Makefile", "rtl"]
+
+
+@pytest.mark.parametrize("temp", ["-40", "0", "27", "85", "125", "-12.5"])
+def test_temperatures_in_the_models_range_pass(tmp_path, temp):
+    tree = clean_tree(tmp_path)
+    result = make(tree, "check-args", "CORNER=slow", "BAND=5MHZ", "TEMP=%s" % temp)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "arguments: slow corner, %s C, 5MHZ band" % temp
+
+
+def test_the_corner_gives_the_temperature_when_temp_is_not_given(tmp_path):
+    # An environment's TEMP names a temporary folder, not the bench's temperature.
+    tree = clean_tree(tmp_path)
+    result = make(tree, "check-args", "CORNER=fast", environment={"TEMP": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "arguments: fast corner, 85 C, 1MHZ band"

@@ -114,6 +114,10 @@ found:
 
     make cal CORNER=typical TEMP=27 BAND=1MHZ
 
+CORNER is typical, slow or fast, BAND one of 100KHZ, 500KHZ, 1MHZ and 5MHZ, and TEMP a temperature
+in C from -40 to 125, the range of the kit's models (the corner's own temperature when you leave it
+out). make stops with exit 2 on any other value before it writes anything.
+
 Run the tests:
 
     make test
