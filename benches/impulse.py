@@ -3,7 +3,8 @@
 Each band and code is one deck of the whole analog part at a held code: level shifters, input
 switches, core, the disabled comparator as load and the rated 0.5 pF per side. The bench prints
 ring_ratio, the largest deviation 20 to 30 cutoff periods after a small differential kick over
-the peak deviation, after a case line that names the band and code.
+the peak deviation, after a case line that names the band and code. A case whose outputs end away
+from their levels before the kick, as a latched pair does, fails the bench.
 """
 import resource
 import sys
@@ -24,6 +25,9 @@ FINAL_PERIODS = 2
 # Gear integration damps a ringing of 50 steps a period by about 6% over 20 periods, far less
 # than the 0.01 limit could hide, and the step control shortens steps for faster ringing.
 STEPS_PER_PERIOD = 50
+# Each output must end within this share of its peak deviation from its level before the kick.
+# The typical corner's records end within 3e-5 of it in every band at codes 0 and 63, a latched pair near 1.
+SHIFT_SHARE = 0.01
 
 
 def timing(band):
@@ -68,14 +72,35 @@ def analysis(band):
 save v(outp) v(outn)
 tran {step:.6g} {stop:.6g} 0 {step:.6g}
 let diff = v(outp) - v(outn)
-wrdata impulse.txt diff
+wrdata impulse.txt diff v(outp) v(outn)
 rusage time traniter tranpoints
 .endc
 """
 
 
+def level_shift(time, value, kick_at, final_from):
+    """Final level less the level before the kick, over the peak deviation from that level.
+
+    The level before the kick is the mean of the record before kick_at, the final level the mean
+    from final_from to the end.
+    """
+    before = time < kick_at
+    if np.count_nonzero(before) < 2:
+        raise spice.SimulationError("the record holds fewer than 2 points before the kick")
+    start = float(np.mean(value[before]))
+    final = float(np.mean(value[time >= final_from]))
+    peak = float(np.max(np.abs(value[time >= kick_at] - start)))
+    if peak == 0:
+        raise spice.SimulationError("the output never leaves its level after the kick")
+    return (final - start) / peak
+
+
 def ring(folder, band):
-    """Late ringing over peak, about the mean of the last two periods of the record."""
+    """Late ringing over peak, about the mean of the last two periods of the record.
+
+    Each output must end within SHIFT_SHARE of its peak deviation from its level before the
+    kick, since a ringing taken about the record's own end cannot see a pair that latched.
+    """
     kick_at, _, _, stop, period = timing(band)
     path = Path(folder, "impulse.txt")
     if not path.exists():
@@ -84,12 +109,20 @@ def ring(folder, band):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise spice.SimulationError("impulse record %s is garbled: %s" % (path, error)) from error
-    if data.shape[1] != 2 or len(data) < 100:
+    # The difference is taken in the simulator, as the outputs' printed digits cannot resolve its late ringing.
+    if (data.shape[1] != 6 or len(data) < 100 or not np.array_equal(data[:, 0], data[:, 2])
+            or not np.array_equal(data[:, 0], data[:, 4])):
         raise spice.SimulationError("impulse record %s is garbled" % path)
-    time, diff = data[:, 0], data[:, 1]
+    time, diff, outp, outn = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     if time[-1] < stop * (1 - 1e-6):
         raise spice.SimulationError("impulse record %s ends at %.4g s, before %.4g s" % (path, time[-1], stop))
-    final = float(np.mean(diff[time >= stop - FINAL_PERIODS * period]))
+    final_from = stop - FINAL_PERIODS * period
+    for name, value in (("outp", outp), ("outn", outn)):
+        shift = level_shift(time, value, kick_at, final_from)
+        if abs(shift) > SHIFT_SHARE:
+            raise spice.SimulationError("%s ends %.3g of its peak deviation away from its level before the kick, "
+                                        "more than %g: the pair has latched (%s)" % (name, shift, SHIFT_SHARE, path))
+    final = float(np.mean(diff[time >= final_from]))
     return measure.ring_ratio(time, diff, kick_at, 1 / period, v_final=final)
 
 

@@ -3,7 +3,8 @@
 Each code is one deck of the whole analog part in the 1 MHz band at a held code. The pins sit at
 0.9 VDD through 1 kOhm each, are driven 1 V apart for 2 us and released, and the bench prints
 recovery_periods, the time from release until both outputs stay within 1% of their final values,
-in cutoff periods, after a case line that names the band and code.
+in cutoff periods, after a case line that names the band and code. A case whose outputs end away
+from their levels before the overload, as a latched pair does, fails the bench.
 """
 import resource
 import sys
@@ -25,6 +26,9 @@ RECORD_PERIODS = 30
 FINAL_PERIODS = 2
 STEPS_PER_PERIOD = 100
 TOLERANCE = 0.01
+# Each output must end within this share of its peak deviation from its level before the overload.
+# The typical corner's records end within 1e-8 of it at codes 0 and 63, and a latched pair near 1.
+SHIFT_SHARE = 0.01
 
 
 def timing():
@@ -122,13 +126,39 @@ def read_record(folder):
     return data[:, 0], data[:, 1], data[:, 3]
 
 
+def level_shift(time, value, start, final_from):
+    """Final level less the level before start, over the peak deviation from that level.
+
+    The level before start is the mean of the record before it, the final level the mean from
+    final_from to the end.
+    """
+    before = time < start
+    if np.count_nonzero(before) < 2:
+        raise spice.SimulationError("the record holds fewer than 2 points before the overload")
+    level = float(np.mean(value[before]))
+    final = float(np.mean(value[time >= final_from]))
+    peak = float(np.max(np.abs(value[time >= start] - level)))
+    if peak == 0:
+        raise spice.SimulationError("the output never leaves its level after the overload")
+    return (final - level) / peak
+
+
 def recovery_periods(folder):
-    """Recovery of the slower output, in cutoff periods."""
-    _, release, stop, period = timing()
+    """Recovery of the slower output, in cutoff periods.
+
+    Recovery is judged against the record's own end, which cannot see a pair that latched, so
+    each output must first end near its level before the overload.
+    """
+    start, release, stop, period = timing()
     time, outp, outn = read_record(folder)
     if time[-1] < stop * (1 - 1e-6):
         raise spice.SimulationError("overload record in %s ends at %.4g s, before %.4g s" % (folder, time[-1], stop))
     final_from = stop - FINAL_PERIODS * period
+    for name, value in (("outp", outp), ("outn", outn)):
+        shift = level_shift(time, value, start, final_from)
+        if abs(shift) > SHIFT_SHARE:
+            raise spice.SimulationError("%s ends %.3g of its peak deviation away from its level before the overload, "
+                                        "more than %g: the pair has latched (%s)" % (name, shift, SHIFT_SHARE, folder))
     slower = max(recovery_time(time, outp, release, final_from), recovery_time(time, outn, release, final_from))
     return slower / period
 

@@ -21,22 +21,30 @@ FINAL_V = 1.3746
 STEP_V = 0.3
 
 
-def write_impulse(folder, band, tau, stop_early=0.0):
-    """A decaying cosine that starts at the band's kick, as the impulse deck writes it."""
+def write_impulse(folder, band, tau, stop_early=0.0, latch_v=0.0):
+    """A decaying cosine that starts at the band's kick, split about the common mode into outp and
+    outn, as the impulse deck writes them. A pair that latches also runs latch_v apart, outp high
+    for a positive latch_v."""
     kick_at, _, _, stop, period = impulse.timing(band)
     time = np.linspace(0, stop - stop_early, 64001)
     since = time - kick_at
     diff = np.where(since >= 0, 1e-3 * np.exp(-since / tau) * np.cos(2 * np.pi * since / period), 0.0)
-    np.savetxt(Path(folder, "impulse.txt"), np.column_stack([time, diff]))
+    diff += np.where(since >= 0, latch_v * (1 - np.exp(-since / period)), 0.0)
+    outp, outn = FINAL_V + diff / 2, FINAL_V - diff / 2
+    np.savetxt(Path(folder, "impulse.txt"), np.column_stack([time, diff, time, outp, time, outn]))
 
 
-def write_overload(folder, tau_p, tau_n):
-    """Both outputs settling exponentially from 0.3 V off after release, as the overload deck writes them."""
-    _, release, stop, _ = overload.timing()
+def write_overload(folder, tau_p, tau_n, latch_v=0.0):
+    """Both outputs at their level before the overload, 0.3 V off during it and settling
+    exponentially after release, as the overload deck writes them. A pair that latches settles
+    latch_v apart instead, outp high for a positive latch_v."""
+    start, release, stop, _ = overload.timing()
     time = np.linspace(0, stop, 40001)
     since = np.clip(time - release, 0, None)
-    outp = FINAL_V + np.where(time >= release, STEP_V * np.exp(-since / tau_p), STEP_V)
-    outn = FINAL_V - np.where(time >= release, STEP_V * np.exp(-since / tau_n), STEP_V)
+    away = np.where(time >= start, 1.0, 0.0)
+    shift = latch_v / 2 * np.where(time >= release, 1 - np.exp(-since / 1e-6), 0.0)
+    outp = FINAL_V + away * np.where(time >= release, STEP_V * np.exp(-since / tau_p), STEP_V) + shift
+    outn = FINAL_V - away * np.where(time >= release, STEP_V * np.exp(-since / tau_n), STEP_V) - shift
     np.savetxt(Path(folder, "overload.txt"), np.column_stack([time, outp, time, outn]))
 
 
@@ -58,6 +66,23 @@ def test_ring_tells_slow_decay_from_fast(tmp_path):
     fast = impulse.ring(tmp_path, 2)
     assert slow == pytest.approx(math.exp(-2.5), rel=2e-2)
     assert fast == pytest.approx(math.exp(-5.0), rel=2e-2)
+
+
+@pytest.mark.parametrize("latch_v", [0.8, -0.8])
+def test_ring_refuses_latched_pair(tmp_path, latch_v):
+    # Taken about the record's own end, a pair that runs 0.8 V apart and stays there rings not at all.
+    write_impulse(tmp_path, 2, TAU, latch_v=latch_v)
+    with pytest.raises(spice.SimulationError, match="latched"):
+        impulse.ring(tmp_path, 2)
+
+
+def test_ring_judges_the_level_shift_against_its_share(tmp_path):
+    # The kick's peak is 1 mV apart, so 5 uV apart is 0.5% of it and 20 uV 2%, about the 1% share.
+    write_impulse(tmp_path, 2, TAU, latch_v=5e-6)
+    assert impulse.ring(tmp_path, 2) > 0
+    write_impulse(tmp_path, 2, TAU, latch_v=20e-6)
+    with pytest.raises(spice.SimulationError, match="latched"):
+        impulse.ring(tmp_path, 2)
 
 
 def test_ring_refuses_missing_record(tmp_path):
@@ -128,6 +153,23 @@ def test_recovery_periods_takes_the_slower_output(tmp_path):
     assert overload.recovery_periods(tmp_path) == pytest.approx(expected, rel=2e-3)
     write_overload(tmp_path, 2e-6, 1e-6)
     assert overload.recovery_periods(tmp_path) == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("latch_v", [0.7, -0.7])
+def test_recovery_periods_refuses_latched_pair(tmp_path, latch_v):
+    # Taken against the record's own end, a pair that settles 0.7 V apart recovers in under a period.
+    write_overload(tmp_path, 1e-6, 1e-6, latch_v=latch_v)
+    with pytest.raises(spice.SimulationError, match="latched"):
+        overload.recovery_periods(tmp_path)
+
+
+def test_recovery_periods_judges_the_level_shift_against_its_share(tmp_path):
+    # Each output's peak is 0.3 V off, so 3 mV apart is 0.5% of it and 12 mV 2%, about the 1% share.
+    write_overload(tmp_path, 1e-6, 1e-6, latch_v=3e-3)
+    assert overload.recovery_periods(tmp_path) > 0
+    write_overload(tmp_path, 1e-6, 1e-6, latch_v=12e-3)
+    with pytest.raises(spice.SimulationError, match="latched"):
+        overload.recovery_periods(tmp_path)
 
 
 def test_recovery_periods_refuses_missing_record(tmp_path):
