@@ -1,6 +1,8 @@
 * Core alone, frequency response at the 1 MHz band's mid-code current
-* The comparator's off input branch is written out with kit devices, so that the
-* core's outputs carry the same load as in the whole circuit.
+* The core's outputs carry the comparator as drawn in circuits/comparator.sp, powered down with
+* its trim at code 32 as after DONE, and the rated load; the estimated routes are left out.
+
+.include $ROOT/circuits/comparator.sp
 
 Vdd vdd 0 {vdd}
 Vref_supply ref_supply 0 {vdd}
@@ -17,13 +19,11 @@ Rinn srcn inn 1k
 
 XCore inp inn outp outn nbias vdd 0 core
 
-* comparator input branch, powered down
-XFollowerP 0 outp sp sp sg13_hv_pmos w=4u l=0.45u ng=1
-XFollowerN 0 outn sn sn sg13_hv_pmos w=4u l=0.45u ng=1
-XShiftP ap sp 0 rppd w=0.5u l=15u
-XShiftN an sn 0 rppd w=0.5u l=15u
-XSourceP ap vdd vdd vdd sg13_hv_pmos w=16u l=1u ng=8
-XSourceN an vdd vdd vdd sg13_hv_pmos w=16u l=1u ng=8
+* comparator powered down, trim code 32, on a 1 uA reference diode as in circuits/bias.sp
+Iref ref_supply nref 1u
+XMref nref nref 0 0 sg13_hv_nmos w=6u l=6u ng=1
+Vtrim5 trim5 0 {vdd}
+XComp outp outn comp_out 0 trim5 0 0 0 0 0 nref vdd 0 comparator
 
 * rated load
 Cloadp outp 0 0.5p
