@@ -32,7 +32,7 @@ def main():
     result = md.calibrate_model(corner, folder, band, found, parameters, load_pf * 1e-12)
 
     # tuning range of the model, codes 0 and 63
-    vcm = fm.read_taps(gb.ROOT / "circuits/divider.sp")["lo"] * corner["vdd"]
+    vcm = found["taps"]["lo"] * corner["vdd"]
     range_hz = [md.model_cutoff(folder, parameters, found["tails"][(code, 0)], vcm) for code in (0, 63)]
     print("model range: %.4g Hz at code 0, %.4g Hz at code 63" % tuple(range_hz), flush=True)
 

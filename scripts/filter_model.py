@@ -1,7 +1,6 @@
 """Filter model parameters and the calibration search"""
 import math
 import re
-from pathlib import Path
 
 import numpy as np
 
@@ -15,20 +14,15 @@ class ModelError(ValueError):
     pass
 
 
-def read_taps(path):
-    """Tap fractions of VDDA from the comment table of circuits/divider.sp."""
-    taps = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"^\*\s+(lo|hi|bh|bl|bh5|bl5)\s+([0-9.]+)\s*$", line)
-        if match:
-            if match.group(1) in taps:
-                raise ModelError("tap %s listed twice in %s" % (match.group(1), path))
-            taps[match.group(1)] = float(match.group(2))
-    missing = [name for name in TAP_NAMES if name not in taps]
+def taps_from_fractions(fractions):
+    """Tap fractions of VDDA by tap name, from the divider_dc deck's NAME_fraction figures."""
+    missing = [name for name in TAP_NAMES if name + "_fraction" not in fractions]
     if missing:
-        raise ModelError("taps missing from %s: %s" % (path, ", ".join(missing)))
+        raise ModelError("taps missing from the divider run: %s" % ", ".join(missing))
+    taps = {name: float(fractions[name + "_fraction"]) for name in TAP_NAMES}
     if not all(0 < taps[name] < 1 for name in TAP_NAMES) or taps["hi"] <= taps["lo"]:
-        raise ModelError("tap fractions in %s are out of order" % path)
+        raise ModelError("tap fractions of the divider run are out of order: %s"
+                         % ", ".join("%s %.6f" % item for item in taps.items()))
     return taps
 
 

@@ -323,6 +323,15 @@ Nfilter inp inn outp outn tune 0 filter
     return measure.f3db(*measure.load_ac(Path(folder, "model_ac.txt")))
 
 
+def divider_taps(corner, folder):
+    """Tap fractions of VDDA from the divider_dc deck at this corner."""
+    print("parameters: divider taps", flush=True)
+    names = [name + "_fraction" for name in fm.TAP_NAMES]
+    taps = fm.taps_from_fractions(plain_deck(corner, folder, "divider_dc", names))
+    print("taps: " + ", ".join("%s %.6f" % item for item in taps.items()), flush=True)
+    return taps
+
+
 def extract(corner, folder, band, full_table=True, comparator=None):
     """Model parameters from block simulations at this corner.
 
@@ -348,7 +357,7 @@ def extract(corner, folder, band, full_table=True, comparator=None):
     else:
         print("parameters: comparator trim table, offset and delays as found before", flush=True)
     delay = decision_delay(comparator["delays"], band)
-    found = {"fit": fit, "gain": gain, "vgs": vgs, "caps": caps,
+    found = {"fit": fit, "gain": gain, "vgs": vgs, "caps": caps, "taps": divider_taps(corner, folder),
              "tails": {(c, 0): points[c]["tail_a"] for c in FIT_CODES}, "delay_s": delay}
     found.update(comparator)
     return found
@@ -426,7 +435,7 @@ def calibrate_model(corner, folder, band, found, parameters, load_f):
             tails[(code, half)] = core_point(corner, folder, code, half, band)["tail_a"]
         return tails[(code, half)]
 
-    taps = fm.read_taps(ROOT / "circuits/divider.sp")
+    taps = found["taps"]
     vdd = corner["vdd"]
     thresholds = Anchored(found["table"], found["offset"]["comparator_mv"])
     rest_mv = model_output_at_rest(folder, parameters, tail(32, 0), taps["lo"] * vdd)

@@ -20,50 +20,58 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import filter_model as fm  # noqa: E402
 import model_decks as md  # noqa: E402
 
-TAP_TABLE = """* taps as fractions of VDDA
-* lo   0.900000
-* hi   0.909090
-* bh   0.908036
-* bl   0.898946
-* bh5  0.906690
-* bl5  0.897600
-"""
+DIVIDER_RUN = CASES / "divider_dc_typical.txt"
+CORNER = {"corner": "typical", "header": "/corner/header.spice", "netlist": "/corner/cells.spice", "vdd": 3.3}
+
+
+def divider_run(monkeypatch, tmp_path, text):
+    """The taps as divider_taps finds them when ngspice prints text; the deck it ran is kept."""
+    decks = []
+
+    def run(deck, folder, name, tolerate=None):
+        decks.append((deck, name))
+        return text
+    monkeypatch.setattr(md.spice, "run", run)
+    return md.divider_taps(CORNER, tmp_path), decks
 
 
 # Divider taps
 
-def test_taps_read_from_the_divider():
-    taps = fm.read_taps(ROOT / "circuits/divider.sp")
-    assert taps["lo"] == pytest.approx(0.9)
-    assert taps["hi"] > taps["lo"]
+def test_taps_come_from_the_divider_run(monkeypatch, tmp_path):
+    taps, decks = divider_run(monkeypatch, tmp_path, DIVIDER_RUN.read_text())
+    assert taps == pytest.approx({"lo": 0.89995928094, "hi": 0.90906026866, "bh": 0.90800440073,
+                                  "bl": 0.89890341339, "bh5": 0.90665737828, "bl5": 0.89755639143})
+
+    # the project's divider_dc deck under this corner's header
+    (deck, name), = decks
+    assert name == "divider_dc"
+    assert deck.startswith(md.plain_header(CORNER))
+    assert "xdivider en lo hi bh bl bh5 bl5 vdd 0 divider" in deck
 
 
-def test_step_levels_are_anti_phase(tmp_path):
-    path = tmp_path / "divider.sp"
-    path.write_text(TAP_TABLE)
-    taps = fm.read_taps(path)
+def test_step_levels_are_anti_phase(monkeypatch, tmp_path):
+    taps, _ = divider_run(monkeypatch, tmp_path, DIVIDER_RUN.read_text())
     (rest_p, rest_n), (step_p, step_n) = fm.step_levels(taps, 2, 3.3)
-    assert step_p - rest_p == pytest.approx(0.00909 * 3.3, rel=1e-3)
-    assert rest_n - step_n == pytest.approx(0.00909 * 3.3, rel=1e-3)
-    assert (rest_n - rest_p) / (step_p - rest_p) / 2 == pytest.approx(0.442, abs=1e-3)
+    assert step_p - rest_p == pytest.approx(0.0091010 * 3.3, rel=1e-4)
+    assert rest_n - step_n == pytest.approx(0.0091010 * 3.3, rel=1e-4)
+    assert (rest_n - rest_p) / (step_p - rest_p) / 2 == pytest.approx(0.44199, abs=1e-4)
 
 
-def test_five_megahertz_band_takes_its_own_taps(tmp_path):
-    path = tmp_path / "divider.sp"
-    path.write_text(TAP_TABLE)
-    (_, rest_n), (_, step_n) = fm.step_levels(fm.read_taps(path), 3, 3.3)
-    assert rest_n == pytest.approx(0.90669 * 3.3)
-    assert step_n == pytest.approx(0.8976 * 3.3)
+def test_five_megahertz_band_takes_its_own_taps(monkeypatch, tmp_path):
+    taps, _ = divider_run(monkeypatch, tmp_path, DIVIDER_RUN.read_text())
+    (_, rest_n), (_, step_n) = fm.step_levels(taps, 3, 3.3)
+    assert rest_n == pytest.approx(0.90665737828 * 3.3)
+    assert step_n == pytest.approx(0.89755639143 * 3.3)
 
 
-@pytest.mark.parametrize("broken", [TAP_TABLE.replace("* bl5  0.897600\n", ""),
-                                    TAP_TABLE + "* lo   0.900000\n",
-                                    TAP_TABLE.replace("0.909090", "0.809090")])
-def test_taps_missing_repeated_or_out_of_order_fail(tmp_path, broken):
-    path = tmp_path / "divider.sp"
-    path.write_text(broken)
-    with pytest.raises(fm.ModelError):
-        fm.read_taps(path)
+@pytest.mark.parametrize("edit", [lambda text: text.replace("bl5_fraction = 8.9755639143e-01\n", ""),
+                                  lambda text: text + "lo_fraction = 8.9995928094e-01\n",
+                                  lambda text: text.replace("hi_fraction = 9.0906026866e-01", "hi_fraction = 8.0906026866e-01"),
+                                  lambda text: text.replace("bh_fraction = 9.0800440073e-01", "bh_fraction = 9.08OO440073e-01"),
+                                  lambda text: ""])
+def test_taps_missing_repeated_garbled_or_out_of_order_fail(monkeypatch, tmp_path, edit):
+    with pytest.raises((fm.ModelError, md.spice.SimulationError)):
+        divider_run(monkeypatch, tmp_path, edit(DIVIDER_RUN.read_text()))
 
 
 def test_sample_instant_per_band():

@@ -19,3 +19,4 @@ third-order Butterworth lowpass at 1 MHz, simulated by
 | overload_garbled.txt | an overload record with a letter O in its fourth data line | overload.recovery_periods fails: garbled |
 | model_comparator_trim.txt | comparator_trim output at typical (code thresholds and figures) | 64 thresholds, code 0 at -21.8556 mV |
 | model_comparator_trim_garbled.txt | the same with a letter O in the code 40 line | parse_trim_table fails |
+| divider_dc_typical.txt | divider_dc output at typical (ngspice, tt, 3.3 V, 27 C) | taps lo 0.899959, hi 0.909060, bh5 0.906657 |
