@@ -18,16 +18,30 @@ RESULTS = WORK / "results/ihp-sg13g2/gemsaf_cal/base"
 REPORTS = WORK / "reports/ihp-sg13g2/gemsaf_cal/base"
 LIBERTY = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 
-# One corner a session, so that no clock latency mixes the two.
+# One corner a session, so that no clock latency mixes the two. The slacks mean something only
+# when the clock exists and every endpoint is timed, so the report lists the clocks with their
+# sources and counts the endpoints that check_setup finds unconstrained.
 REPORT_TCL = """
 read_db {results}/6_final.odb
 read_liberty {liberty}
 read_sdc {results}/6_final.sdc
 read_spef {results}/6_final.spef
+puts "figure clocks [llength [all_clocks]]"
+foreach clock [all_clocks] {{
+    set sources {{}}
+    foreach source [get_property $clock sources] {{ lappend sources [get_full_name $source] }}
+    puts "figure clock_[get_name $clock] [join $sources ,]"
+}}
+set unconstrained 0
+foreach error [sta::check_timing_cmd 0 0 0 0 1 0 0] {{ incr unconstrained [expr {{[llength $error] - 1}}] }}
+puts "figure unconstrained_endpoints $unconstrained"
 puts "figure setup_s [sta::worst_slack_cmd max]"
 puts "figure hold_s [sta::worst_slack_cmd min]"
 check_antennas
 """
+CLOCK = ("clk", "clk")
+# OpenSTA gives an untimed design's worst slack as about 1e30 s.
+UNTIMED_S = 1e29
 
 
 class FlowError(RuntimeError):
@@ -65,17 +79,42 @@ def route_violations():
     return count
 
 
+def read_timing(output, where):
+    """Worst setup and hold slack in ns, and antenna violations, from one corner's report.
+
+    Fails unless exactly one clock, clk, is defined on port clk, no endpoint is unconstrained,
+    and both slacks come from timed paths.
+    """
+    lines = re.findall(r"^figure (\w+) ?(.*)$", output, re.M)
+    figures = dict(lines)
+    antennas = re.findall(r"Found (\d+) (?:net|pin) violations", output)
+    clocks = {name[len("clock_"):]: value for name, value in figures.items() if name.startswith("clock_")}
+    expected = {"clocks", "unconstrained_endpoints", "setup_s", "hold_s"} | {"clock_" + name for name in clocks}
+    if len(lines) != len(figures) or set(figures) != expected or len(antennas) != 2:
+        raise FlowError("the timing report is incomplete, see %s" % where)
+    if figures["clocks"] != "1" or clocks != {CLOCK[0]: CLOCK[1]}:
+        raise FlowError("the design must have one clock, %s on port %s, and has %s (%s), see %s"
+                        % (CLOCK[0], CLOCK[1], figures["clocks"],
+                           ", ".join("%s on %s" % (name, source or "no port") for name, source in clocks.items()) or "none",
+                           where))
+    if figures["unconstrained_endpoints"] != "0":
+        raise FlowError("%s endpoints are unconstrained, see %s" % (figures["unconstrained_endpoints"], where))
+    try:
+        setup, hold = float(figures["setup_s"]), float(figures["hold_s"])
+    except ValueError as error:
+        raise FlowError("a slack is not a number, see %s" % where) from error
+    if not (abs(setup) < UNTIMED_S and abs(hold) < UNTIMED_S):
+        raise FlowError("worst slack %g s setup, %g s hold: no path is timed, see %s" % (setup, hold, where))
+    return setup * 1e9, hold * 1e9, sum(int(n) for n in antennas)
+
+
 def time_corner(corner):
     """Worst setup and hold slack in ns, and antenna violations, at one corner."""
     liberty = Path(os.environ["FLOW_HOME"]) / "platforms/ihp-sg13g2/lib" / LIBERTY[corner]
     script = WORK / ("report_%s.tcl" % corner)
     script.write_text(REPORT_TCL.format(results=RESULTS, liberty=liberty))
-    output = run(["openroad", "-exit", "-no_init", "-threads", "1", str(script)], WORK / ("report_%s.log" % corner))
-    figures = dict(re.findall(r"^figure (\w+) (\S+)$", output, re.M))
-    antennas = re.findall(r"Found (\d+) (?:net|pin) violations", output)
-    if set(figures) != {"setup_s", "hold_s"} or len(antennas) != 2:
-        raise FlowError("the %s timing report is incomplete, see %s" % (corner, WORK / ("report_%s.log" % corner)))
-    return float(figures["setup_s"]) * 1e9, float(figures["hold_s"]) * 1e9, sum(int(n) for n in antennas)
+    log = WORK / ("report_%s.log" % corner)
+    return read_timing(run(["openroad", "-exit", "-no_init", "-threads", "1", str(script)], log), log)
 
 
 def main():

@@ -20,3 +20,6 @@ third-order Butterworth lowpass at 1 MHz, simulated by
 | model_comparator_trim.txt | comparator_trim output at typical (code thresholds and figures) | 64 thresholds, code 0 at -21.8556 mV |
 | model_comparator_trim_garbled.txt | the same with a letter O in the code 40 line | parse_trim_table fails |
 | divider_dc_typical.txt | divider_dc output at typical (ngspice, tt, 3.3 V, 27 C) | taps lo 0.899959, hi 0.909060, bh5 0.906657 |
+| flow_report_slow.log | flow/run_flow.py's timing report of the routed logic at the slow corner (OpenROAD) | 17.29 ns setup, 0.373 ns hold, one clock on clk |
+| flow_report_missing_port.log | the same with the final SDC's clock on a port clock_in that does not exist | read_timing fails: the clock has no port |
+| flow_report_no_clock.log | the same with the final SDC's clocks and delays taken out | read_timing fails: no clock, 1e30 s slack |
