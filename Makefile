@@ -131,13 +131,14 @@ model-sweep: model
 	python3 scripts/model_sweep_record.py run/model/sweep --commit $$(cat run/model/sweep/commit)
 
 # gate exposure at fast and at ss, 3.6 V, -40 C, supply current by block at typical, and the
-# datasheet page doc/datasheet_exposure.rst written from those three runs
+# datasheet page doc/datasheet_exposure.rst written from those three runs, on a clean tree whose
+# commit the page names
 # signoff judges no row on these benches, so each run's own exit status is the target's result.
 EXPOSURE_CONFIG ?= signoff/gemsaf.toml
 EXPOSURE_OUT ?= build/exposure
 
 exposure: rtl pex
-	@mkdir -p $(EXPOSURE_OUT)
+	@python3 benches/exposure.py commit $(EXPOSURE_OUT)
 	@echo "exposure: fast corner (ff, 3.6 V, 85 C)"
 	@signoff sim $(EXPOSURE_CONFIG) exposure --corner fast --samples 0 --out $(EXPOSURE_OUT)/fast \
 		> $(EXPOSURE_OUT)/fast.log 2>&1 || { tail -n 20 $(EXPOSURE_OUT)/fast.log >&2; exit 1; }
@@ -150,7 +151,7 @@ exposure: rtl pex
 	@signoff sim $(EXPOSURE_CONFIG) block_current --corner typical --samples 0 --out $(EXPOSURE_OUT)/current \
 		> $(EXPOSURE_OUT)/current.log 2>&1 || { tail -n 20 $(EXPOSURE_OUT)/current.log >&2; exit 1; }
 	@grep "^block_current typical" $(EXPOSURE_OUT)/current.log
-	python3 benches/exposure.py datasheet $(EXPOSURE_OUT)/fast $(EXPOSURE_OUT)/cold $(EXPOSURE_OUT)/current
+	python3 benches/exposure.py datasheet $(EXPOSURE_OUT)/commit $(EXPOSURE_OUT)/fast $(EXPOSURE_OUT)/cold $(EXPOSURE_OUT)/current
 
 # datasheet runs of every band at every corner, their figures and plots (doc/datasheet.rst)
 # every datasheet run not yet recorded under run/datasheet, two ngspice runs at a time

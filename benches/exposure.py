@@ -2,13 +2,13 @@
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import datasheet_runs
 import gemsaf_bench as gb
 import spice
 
@@ -750,19 +750,36 @@ def write_datasheet(fast_folder, cold_folder, current_folder, commit):
     print("datasheet: wrote %s (%d rows of exposure)" % (DATASHEET.relative_to(ROOT), len(rows)), flush=True)
 
 
+def clean_commit():
+    try:
+        return datasheet_runs.tree_commit()
+    except datasheet_runs.DirtyTree as error:
+        raise spice.SimulationError(str(error)) from error
+
+
+def record_commit(arguments):
+    """Before the runs: refuse a dirty tree, and record the commit that the runs are made on."""
+    if len(arguments) != 1:
+        raise spice.SimulationError("commit needs the folder of the runs")
+    commit = clean_commit()
+    Path(arguments[0]).mkdir(parents=True, exist_ok=True)
+    Path(arguments[0], "commit").write_text(commit + "\n")
+    print("exposure: runs on commit %s" % commit, flush=True)
+
+
 def datasheet(arguments):
-    if len(arguments) != 3:
-        raise spice.SimulationError("datasheet needs the fast, cold and current run folders")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
-    if commit.returncode != 0 or status.returncode != 0:
-        raise spice.SimulationError("git failed: %s" % (commit.stderr + status.stderr).strip())
-    name = commit.stdout.strip() + (" with uncommitted changes in the working tree" if status.stdout.strip() else "")
-    write_datasheet(*[Path(argument).resolve() for argument in arguments], name)
+    """After the runs: the page, on the commit recorded before them, which must still be checked out clean."""
+    if len(arguments) != 4:
+        raise spice.SimulationError("datasheet needs the commit file and the fast, cold and current run folders")
+    recorded = Path(arguments[0]).read_text().strip()
+    if clean_commit() != recorded:
+        raise spice.SimulationError("the runs were made on commit %s, which is no longer checked out" % recorded)
+    write_datasheet(*[Path(argument).resolve() for argument in arguments[1:]], recorded[:7])
 
 
 if __name__ == "__main__":
-    if len(sys.argv) > 1 and sys.argv[1] == "datasheet":
-        gb.run_bench("exposure datasheet", lambda: datasheet(sys.argv[2:]))
+    steps = {"commit": record_commit, "datasheet": datasheet}
+    if len(sys.argv) > 1 and sys.argv[1] in steps:
+        gb.run_bench("exposure " + sys.argv[1], lambda: steps[sys.argv[1]](sys.argv[2:]))
     else:
         gb.run_bench("exposure", main)

@@ -47,6 +47,10 @@ class RunFailed(RuntimeError):
     """A bench ran and reported its own failure."""
 
 
+class DirtyTree(RuntimeError):
+    """The working tree holds changes that its commit does not, so no run may name that commit."""
+
+
 def run_name(bench, band, corner, temp):
     return "%s_%s_%gC_%s" % (bench, corner, temp, BAND_NAMES[band])
 
@@ -79,31 +83,33 @@ def command(bench, band, corner, temp):
             "--at", "temp=%g" % temp, "--samples", "0", "--out", str(RUN_FOLDER / run_name(bench, band, corner, temp))]
 
 
-def start(run):
+def start(run, commit):
     """Run one bench through signoff sim and keep what it prints beside its folder.
 
     signoff judges every figure against the 1 MHz band's rows, so its exit status is kept but
-    not taken as the run's result; collect reads the bench's own output.
+    not taken as the run's result; collect reads the bench's own output. The run starts only on
+    the clean tree of the commit that the runs began on, and records that commit.
     """
     name = run_name(*run)
     words = command(*run)
+    if tree_commit() != commit:
+        raise DirtyTree("%s: the checked-out commit is no longer %s" % (name, commit))
     print("start %s: %s" % (name, " ".join(words)), flush=True)
-    head = head_commit()
     begun = datetime.datetime.now(datetime.timezone.utc)
     with open(ROOT / RUN_FOLDER / (name + ".txt"), "w") as printout:
         status = subprocess.run(words, cwd=ROOT, stdout=printout, stderr=subprocess.STDOUT).returncode
     ended = datetime.datetime.now(datetime.timezone.utc)
-    record = {"command": " ".join(words), "head": head, "exit": status, "started": begun.isoformat(timespec="seconds"),
-              "ended": ended.isoformat(timespec="seconds")}
+    record = {"command": " ".join(words), "commit": commit, "exit": status,
+              "started": begun.isoformat(timespec="seconds"), "ended": ended.isoformat(timespec="seconds")}
     (ROOT / RUN_FOLDER / (name + ".json")).write_text(json.dumps(record, indent=1) + "\n")
     print("end %s: signoff sim exited %d after %.0f s" % (name, status, (ended - begun).total_seconds()), flush=True)
     return status
 
 
-def run_all(selected):
+def run_all(selected, commit):
     (ROOT / RUN_FOLDER).mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        list(pool.map(start, selected))
+        list(pool.map(lambda run: start(run, commit), selected))
 
 
 # Reading a run
@@ -311,10 +317,26 @@ def passband_gain(name, bench="cal"):
     return float(mag[0])
 
 
-def head_commit():
-    """The commit checked out when a run starts."""
-    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                          check=True).stdout.strip()
+def git(*words, root=None):
+    result = subprocess.run(["git", *words], cwd=root or ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise DirtyTree("git %s failed: %s" % (" ".join(words), result.stderr.strip()))
+    return result.stdout
+
+
+def tree_commit(root=None):
+    """The full hash of the commit checked out, on a tree that holds nothing else.
+
+    Any change to a tracked file, staged or not, and any untracked file outside run/ and build/,
+    where the runs write, makes the tree dirty.
+    """
+    commit = git("rev-parse", "--verify", "HEAD", root=root).strip()
+    changes = [line for line in git("status", "--porcelain", "--untracked-files=all", root=root).splitlines()
+               if not (line.startswith("?? ") and line[3:].startswith(("run/", "build/")))]
+    if changes:
+        raise DirtyTree("the tree holds changes that commit %s does not: %s%s"
+                        % (commit[:7], "; ".join(changes[:5]), " and %d more" % (len(changes) - 5) if len(changes) > 5 else ""))
+    return commit
 
 
 def main():
@@ -336,10 +358,17 @@ def main():
         if unknown:
             sys.exit("datasheet_runs: no such run: %s" % ", ".join(unknown))
         names = arguments.names or [name for name in runs if not (ROOT / RUN_FOLDER / (name + ".json")).exists()]
-        print("datasheet_runs: %d runs, %d at a time" % (len(names), PARALLEL_RUNS), flush=True)
-        run_all([runs[name] for name in names])
-        if DECISION_SOURCE in names or not (ROOT / DECISION_FOLDER / "output_noise.txt").exists():
-            run_decision_noise()
+        try:
+            commit = tree_commit()
+            print("datasheet_runs: %d runs, %d at a time, on commit %s" % (len(names), PARALLEL_RUNS, commit), flush=True)
+            run_all([runs[name] for name in names], commit)
+            if DECISION_SOURCE in names or not (ROOT / DECISION_FOLDER / "output_noise.txt").exists():
+                if tree_commit() != commit:
+                    raise DirtyTree("decision noise: the checked-out commit is no longer %s" % commit)
+                run_decision_noise()
+                (ROOT / DECISION_FOLDER / "commit").write_text(commit + "\n")
+        except DirtyTree as error:
+            sys.exit("datasheet_runs: stopped before the run: %s" % error)
         return
 
     # collect every figure

@@ -197,3 +197,81 @@ def test_idd_figures_follow_the_band():
     assert "error5_pct" in runs.figure_names("idd", 3)
     assert "error_pct" in runs.figure_names("idd", 1) and "error5_pct" not in runs.figure_names("idd", 1)
 
+
+
+# The commit that the runs name
+
+def git_tree(folder):
+    """A repository with one commit of one tracked file, and no ignore list."""
+    for words in (["init", "-q"], ["config", "user.email", "bench@example.com"], ["config", "user.name", "bench"]):
+        runs.git(*words, root=folder)
+    (folder / "bench.py").write_text("print(1)\n")
+    runs.git("add", "bench.py", root=folder)
+    runs.git("commit", "-q", "-m", "bench", root=folder)
+    return runs.git("rev-parse", "HEAD", root=folder).strip()
+
+
+def test_clean_tree_gives_its_full_commit(tmp_path):
+    commit = git_tree(tmp_path)
+    assert len(commit) == 40
+    assert runs.tree_commit(tmp_path) == commit
+
+
+def test_run_and_build_outputs_leave_the_tree_clean(tmp_path):
+    commit = git_tree(tmp_path)
+    for folder in ("run/datasheet", "build/exposure"):
+        (tmp_path / folder).mkdir(parents=True)
+        (tmp_path / folder / "figures.txt").write_text("code = 28\n")
+    assert runs.tree_commit(tmp_path) == commit
+
+
+@pytest.mark.parametrize("change", [
+    lambda folder: (folder / "bench.py").write_text("print(2)\n"),
+    lambda folder: ((folder / "bench.py").write_text("print(2)\n"), runs.git("add", "bench.py", root=folder)),
+    lambda folder: (folder / "bench.py").unlink(),
+    lambda folder: (folder / "noise.py").write_text("print(3)\n"),
+    lambda folder: ((folder / "benches").mkdir(), (folder / "benches/run.sp").write_text("* deck\n")),
+])
+def test_a_changed_or_untracked_file_makes_the_tree_dirty(tmp_path, change):
+    git_tree(tmp_path)
+    change(tmp_path)
+    with pytest.raises(runs.DirtyTree, match="changes that commit"):
+        runs.tree_commit(tmp_path)
+
+
+def test_no_repository_is_not_a_clean_tree(tmp_path):
+    with pytest.raises(runs.DirtyTree, match="git rev-parse"):
+        runs.tree_commit(tmp_path)
+
+
+def test_runs_refuse_to_start_on_a_dirty_tree(tmp_path, monkeypatch, capsys):
+    git_tree(tmp_path)
+    (tmp_path / "bench.py").write_text("print(2)\n")
+    monkeypatch.setattr(runs, "ROOT", tmp_path)
+    started = []
+    monkeypatch.setattr(runs, "run_all", lambda selected, commit: started.append(selected))
+    monkeypatch.setattr(sys, "argv", ["datasheet_runs.py", "run"])
+    with pytest.raises(SystemExit, match="stopped before the run: the tree holds changes"):
+        runs.main()
+    assert started == []
+
+
+def test_each_run_records_its_commit(tmp_path, monkeypatch):
+    commit = git_tree(tmp_path)
+    monkeypatch.setattr(runs, "ROOT", tmp_path)
+    monkeypatch.setattr(runs, "command", lambda *run: ["true"])
+    (tmp_path / runs.RUN_FOLDER).mkdir(parents=True)
+    assert runs.start(("cal", 1, "typical", 27), commit) == 0
+    record = json.loads((tmp_path / runs.RUN_FOLDER / "cal_typical_27C_500KHZ.json").read_text())
+    assert record["commit"] == commit and record["exit"] == 0
+
+
+def test_a_run_refuses_a_tree_that_moved(tmp_path, monkeypatch):
+    commit = git_tree(tmp_path)
+    (tmp_path / "bench.py").write_text("print(2)\n")
+    runs.git("commit", "-q", "-am", "another", root=tmp_path)
+    monkeypatch.setattr(runs, "ROOT", tmp_path)
+    monkeypatch.setattr(runs, "command", lambda *run: ["true"])
+    with pytest.raises(runs.DirtyTree, match="no longer %s" % commit):
+        runs.start(("cal", 1, "typical", 27), commit)
+    assert not (tmp_path / runs.RUN_FOLDER / "cal_typical_27C_500KHZ.json").exists()

@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import block_current
+import datasheet_runs
 import exposure
 import spice
 
@@ -366,3 +367,71 @@ def test_datasheet_without_a_run_fails(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError):
         exposure.write_datasheet(tmp_path / "fast", tmp_path / "cold", tmp_path / "current", "abc1234")
     assert not (tmp_path / "datasheet_exposure.rst").exists()
+
+
+# The commit that the page names
+
+def git_tree(folder):
+    """A repository with one commit of one tracked file."""
+    for words in (["init", "-q"], ["config", "user.email", "bench@example.com"], ["config", "user.name", "bench"]):
+        datasheet_runs.git(*words, root=folder)
+    (folder / "bench.py").write_text("print(1)\n")
+    datasheet_runs.git("add", "bench.py", root=folder)
+    datasheet_runs.git("commit", "-q", "-m", "bench", root=folder)
+    return datasheet_runs.git("rev-parse", "HEAD", root=folder).strip()
+
+
+def known_runs(folder):
+    write_results(folder / "fast", "ff, 3.6 V, 85 C", 3.9)
+    write_results(folder / "cold", "ss, 3.6 V, -40 C", 3.7)
+    current = {"corner": "typical", "corner_name": "tt, 3.3 V, 27 C", "views": {"core": "extracted"}, "code": 24,
+               "window_us": [1.0, 3.0], "blocks_ua": {key: 1.0 for key, _ in exposure.CURRENT_BLOCKS},
+               "sum_ua": 7.0, "vdda_ua": 7.0, "sum_error_pct": 0.0, "vlogic_ip_ua": 0.0, "vlogic_ua": 0.01}
+    (folder / "current").mkdir()
+    (folder / "current" / "block_current.json").write_text(json.dumps(current))
+    return [str(folder / name) for name in ("fast", "cold", "current")]
+
+
+def test_runs_record_the_commit_of_a_clean_tree(tmp_path, monkeypatch):
+    commit = git_tree(tmp_path)
+    monkeypatch.setattr(datasheet_runs, "ROOT", tmp_path)
+    exposure.record_commit([str(tmp_path / "build/exposure")])
+    assert (tmp_path / "build/exposure/commit").read_text() == commit + "\n"
+
+
+def test_runs_refuse_to_start_on_a_dirty_tree(tmp_path, monkeypatch):
+    git_tree(tmp_path)
+    (tmp_path / "bench.py").write_text("print(2)\n")
+    monkeypatch.setattr(datasheet_runs, "ROOT", tmp_path)
+    with pytest.raises(spice.SimulationError, match="changes that commit"):
+        exposure.record_commit([str(tmp_path / "build/exposure")])
+    assert not (tmp_path / "build/exposure/commit").exists()
+
+
+def test_page_names_the_commit_the_runs_were_made_on(tmp_path, monkeypatch):
+    commit = git_tree(tmp_path)
+    monkeypatch.setattr(datasheet_runs, "ROOT", tmp_path)
+    monkeypatch.setattr(exposure, "ROOT", tmp_path)
+    monkeypatch.setattr(exposure, "DATASHEET", tmp_path / "build/datasheet_exposure.rst")
+    exposure.record_commit([str(tmp_path / "build/exposure")])
+    exposure.datasheet([str(tmp_path / "build/exposure/commit")] + known_runs(tmp_path / "build"))
+    text = (tmp_path / "build/datasheet_exposure.rst").read_text()
+    assert text.count("on commit %s." % commit[:7]) == 2
+    assert "uncommitted" not in text
+
+
+@pytest.mark.parametrize("change", [
+    lambda folder: (folder / "bench.py").write_text("print(2)\n"),
+    lambda folder: ((folder / "bench.py").write_text("print(2)\n"), datasheet_runs.git("commit", "-q", "-am", "x", root=folder)),
+])
+def test_page_refuses_a_tree_that_changed_after_the_runs(tmp_path, monkeypatch, change):
+    git_tree(tmp_path)
+    monkeypatch.setattr(datasheet_runs, "ROOT", tmp_path)
+    monkeypatch.setattr(exposure, "ROOT", tmp_path)
+    monkeypatch.setattr(exposure, "DATASHEET", tmp_path / "build/datasheet_exposure.rst")
+    exposure.record_commit([str(tmp_path / "build/exposure")])
+    folders = known_runs(tmp_path / "build")
+    change(tmp_path)
+    with pytest.raises(spice.SimulationError):
+        exposure.datasheet([str(tmp_path / "build/exposure/commit")] + folders)
+    assert not (tmp_path / "build/datasheet_exposure.rst").exists()

@@ -129,7 +129,9 @@ design-review runs, `make blocks` runs every block bench at every corner, and `m
 the calibration in every band at every corner (the 100 kHz band at 0 C and 70 C at the slow and fast corners, the ends of its specified range). `.ci/run` installs what CI needs, builds the logic,
 runs the tests and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `make datasheet`
 makes the datasheet's runs in every band at every corner, collects their figures into
-run/datasheet/figures.json and draws its plots.
+run/datasheet/figures.json and draws its plots. The datasheet runs and `make exposure` start only on
+a clean tree (no changed file and no untracked file outside run/ and build/) and record the commit
+they run on, which the pages name; commit your changes first.
 
 ## Layout of the repository
 
