@@ -206,13 +206,15 @@ check-args:
 
 # whole circuit from power-up, then the named analysis at the code found
 # signoff judges every printed figure against the 1 MHz band's rows, so its exit status is not this
-# target's result; keep_run prints the bench's figures and fails when the bench itself gave none.
+# target's result. keep_run shows the bench's progress as it runs, then the bench's own figures and
+# signoff's verdict on the rows that bind at this band, corner and temperature; it fails when the
+# bench itself failed.
 cal noise hd3: check-args rtl pex
 	@echo "$@: $(CORNER) corner, $(run_temp) C, $(BAND) band"
 	@mkdir -p build/$@
-	@signoff sim signoff/gemsaf.toml $@ --samples 0 --corner $(CORNER) --at temp=$(run_temp) --at band=$(call band_index,$(BAND)) \
-		--out build/$@/$(run_name) > build/$@/$(run_name).log 2>&1; echo "$@: signoff sim exited $$?, log in build/$@/$(run_name).log"
-	@python3 scripts/keep_run.py $@ $(BAND) build/$@/$(run_name) run/$@/$(run_name)
+	@python3 scripts/keep_run.py $@ $(BAND) $(CORNER) $(run_temp) build/$@/$(run_name) run/$@/$(run_name) -- \
+		signoff sim signoff/gemsaf.toml $@ --samples 0 --corner $(CORNER) --at temp=$(run_temp) \
+		--at band=$(call band_index,$(BAND)) --out build/$@/$(run_name)
 
 # design-review runs at the typical corner, kept under run/review
 review: rtl

@@ -40,7 +40,7 @@ def main():
     print("fc_hz = %.6g" % calibrated["fc_hz"])
     print("error_pct = %.3f" % calibrated["error_pct"])
     print("peaking_db = %.3f" % calibrated["peaking_db"])
-    print("atten_5mhz_db = %.2f" % calibrated["atten_5mhz_db"])
+    print("%s = %.2f" % (gb.ATTEN_NAMES[band], calibrated[gb.ATTEN_NAMES[band]]))
     print("precal_error_pct = %.2f" % start["error_pct"])
     print("output_cm_v = %.4f" % output_cm)
 

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gemsaf_bench as gb
 import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -115,9 +116,11 @@ def run_all(selected, commit):
 # Reading a run
 
 def figure_names(bench, band=None):
-    """The figures that a bench prints in a band."""
+    """The figures that a bench prints in a band; cal names its attenuation at five cutoffs by the band."""
     if bench == "idd" and band not in (None, 3):
         return IDD_OTHER_BANDS
+    if bench == "cal" and band is not None:
+        return [gb.ATTEN_NAMES[band] if name == "atten_5mhz_db" else name for name in FIGURE_NAMES[bench]]
     return FIGURE_NAMES[bench]
 
 
@@ -274,7 +277,6 @@ def decision_noise_deck(source):
     The divider, the tap switches and the comparator are on, as during a trial, and the operating
     point starts from the end of the calibration record.
     """
-    import gemsaf_bench as gb
     sys.path.insert(0, str(ROOT / "benches"))
     import noise as noise_bench
 

@@ -288,14 +288,19 @@ wrdata ac.txt gain
 """
 
 
+# attenuation at five times the band's cutoff, named by its frequency; the 1 MHz band's is the
+# attenuation row's atten_5mhz_db
+ATTEN_NAMES = {0: "atten_500khz_db", 1: "atten_2500khz_db", 2: "atten_5mhz_db", 3: "atten_25mhz_db"}
+
+
 def ac_figures(folder, band):
-    """Cutoff, its error, peaking and 5 MHz attenuation from the .ac sweep."""
+    """Cutoff, its error, peaking and the attenuation at five times the band's cutoff from the .ac sweep."""
     import measure
     freq, mag = measure.load_ac(Path(folder, "ac.txt"))
     fc = measure.f3db(freq, mag)
     target = BANDS[band][1]
     return {"fc_hz": fc, "error_pct": measure.cutoff_error_pct(fc, target),
-            "peaking_db": measure.peaking_db(freq, mag), "atten_5mhz_db": measure.atten_db(freq, mag, at=5e6)}
+            "peaking_db": measure.peaking_db(freq, mag), ATTEN_NAMES[band]: measure.atten_db(freq, mag, at=5 * target)}
 
 
 def netlist_views(path):

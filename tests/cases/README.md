@@ -23,3 +23,5 @@ third-order Butterworth lowpass at 1 MHz, simulated by
 | flow_report_slow.log | flow/run_flow.py's timing report of the routed logic at the slow corner (OpenROAD) | 17.29 ns setup, 0.373 ns hold, one clock on clk |
 | flow_report_missing_port.log | the same with the final SDC's clock on a port clock_in that does not exist | read_timing fails: the clock has no port |
 | flow_report_no_clock.log | the same with the final SDC's clocks and delays taken out | read_timing fails: no clock, 1e30 s slack |
+| keep_run/cal_typical_27C_1MHZ.log | what `signoff sim` printed for `make cal` at typical, 27 C, 1 MHz band | keep_run relays the seven typical rows, not the crossing rows |
+| keep_run/cal_typical_27C_1MHZ/command.log | the cal bench's own output of that run | code 28, 1.00632 MHz, 41.99 dB at 5 MHz |
