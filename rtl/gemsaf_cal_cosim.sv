@@ -33,4 +33,41 @@ module gemsaf_cal_cosim (
         .done     (outputs[0])
     );
 
+    // Progress lines
+    // A bench passes the lines that begin with "logic:" on to its output while ngspice runs, so
+    // each is flushed at once. Each trial is reported when its step falls, the edge at which the
+    // logic samples comp, with the code under trial and comp as sampled.
+    integer trial = 0;
+
+    always @(posedge inputs[3]) begin
+        $display("logic: %.3f us: reset released, band %0d, offset trim starts", $realtime / 1000.0, inputs[2:1]);
+        $fflush();
+    end
+
+    // The last trim decision lands one edge after zero falls.
+    always @(negedge outputs[4]) begin
+        if (inputs[3]) begin
+            @(posedge inputs[4]);
+            #1;
+            $display("logic: %.3f us: offset trim done, trim %0d, search starts at code %0d", $realtime / 1000.0,
+                     outputs[10:5], outputs[21:16]);
+            $fflush();
+        end
+    end
+
+    always @(negedge outputs[2]) begin
+        if (inputs[3]) begin
+            trial = trial + 1;
+            $display("logic: %.3f us: trial %0d of 6, code %0d, comp %0d", $realtime / 1000.0, trial, outputs[21:16],
+                     inputs[0]);
+            $fflush();
+        end
+    end
+
+    always @(posedge outputs[0]) begin
+        $display("logic: %.3f us: DONE, code %0d, half %0d, trim %0d", $realtime / 1000.0, outputs[21:16], outputs[15],
+                 outputs[10:5]);
+        $fflush();
+    end
+
 endmodule

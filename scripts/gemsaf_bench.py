@@ -374,6 +374,8 @@ def calibrate(corner, band, folder, load_pf=LOAD_PF, after_us=1.0, supply_record
     stop_us = RESET_RELEASE_US + CYCLES_TO_DONE[band] * CLOCK_NS / 1000 + after_us
     Path(folder).mkdir(parents=True, exist_ok=True)
     place_logic(folder)
+    print("calibration: power-up from 0 us, reset release at %.3f us, DONE due after %d cycles, run to %.2f us"
+          % (RESET_RELEASE_US, CYCLES_TO_DONE[band], stop_us), flush=True)
     spice.run(calibration_deck(corner, band, stop_us, load_pf, supply_record=supply_record), folder, "calibration")
     found = read_calibration(folder, corner["vlogic"])
     print("calibration: trim %d, code %d, half %d, done after %d cycles"

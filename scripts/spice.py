@@ -6,6 +6,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+# lines that the d_cosim wrapper of the logic prints at each step of the calibration
+PROGRESS = "logic:"
 ERROR_WORDS = ("simulation(s) aborted", "Error:", "error:", "Timestep too small", "singular matrix", "Transient op")
 
 
@@ -38,8 +40,9 @@ def write_spiceinit(folder):
 def run(deck_text, folder, name, tolerate=None):
     """Write a deck, run ngspice in batch mode, and return its output.
 
-    Lines that match the regular expression tolerate are left out of the error scan; the caller
-    reads and judges them.
+    The output goes to the log as ngspice writes it, and its progress lines, those that begin
+    with PROGRESS, are printed as they come. Lines that match the regular expression tolerate
+    are left out of the error scan; the caller reads and judges them.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -48,14 +51,21 @@ def run(deck_text, folder, name, tolerate=None):
     deck.write_text(deck_text)
     log = folder / (name + ".log")
     print("running %s in %s" % (deck.name, folder), flush=True)
+    lines = []
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        with open(log, "w") as stream, subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, text=True,
+                                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT) as process:
+            for line in process.stdout:
+                lines.append(line)
+                stream.write(line)
+                if line.startswith(PROGRESS):
+                    print(line.rstrip("\n"), flush=True)
+            returncode = process.wait()
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not installed") from error
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0:
-        raise SimulationError("%s: ngspice exited %d, see %s" % (deck.name, result.returncode, log))
+    output = "".join(lines)
+    if returncode != 0:
+        raise SimulationError("%s: ngspice exited %d, see %s" % (deck.name, returncode, log))
     scanned = output
     if tolerate is not None:
         scanned = "\n".join(line for line in output.splitlines() if not tolerate.match(line))
