@@ -77,6 +77,16 @@ def test_typical_run_relays_signoffs_verdict_on_its_rows(tmp_path):
     assert not any("schematic" in line or "slowest" in line or "fastest" in line for line in rows)
 
 
+def test_a_5mhz_band_run_prints_no_row(tmp_path):
+    # signoff judged the 5 MHz band's figures against the 1 MHz band's rows and found no atten_5mhz_db.
+    build = build_folder(tmp_path, "cal_typical_27C_5MHZ", name="typical_27C_5MHZ")
+    assert "row attenuation, not measured" in Path(str(build) + ".log").read_text()
+    _, lines = keep_run.report("cal", 3, "typical", "27", build, CONFIG)
+    assert lines[1] == ("cal: 5MHZ band, typical corner, 27 C: code 24, fc_hz 4.97769e+06, error_pct -0.446, "
+                        "peaking_db 0.011, atten_25mhz_db 42.36, output_cm_v 0.9811")
+    assert lines[2:] == ["cal: no row of the specification binds at this band, corner and temperature"]
+
+
 def test_crossing_rows_are_not_shown_at_the_corners_own_temperature(tmp_path):
     # signoff judges the slow-only crossing row on any run it is asked for.
     build = build_folder(tmp_path, "cal_typical_27C_1MHZ")

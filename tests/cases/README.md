@@ -25,3 +25,5 @@ third-order Butterworth lowpass at 1 MHz, simulated by
 | flow_report_no_clock.log | the same with the final SDC's clocks and delays taken out | read_timing fails: no clock, 1e30 s slack |
 | keep_run/cal_typical_27C_1MHZ.log | what `signoff sim` printed for `make cal` at typical, 27 C, 1 MHz band | keep_run relays the seven typical rows, not the crossing rows |
 | keep_run/cal_typical_27C_1MHZ/command.log | the cal bench's own output of that run | code 28, 1.00632 MHz, 41.99 dB at 5 MHz |
+| keep_run/cal_typical_27C_5MHZ.log | what `signoff sim` printed for `make cal BAND=5MHZ` at typical | keep_run prints no row |
+| keep_run/cal_typical_27C_5MHZ/command.log | the cal bench's own output of that run | code 24, 4.97769 MHz, 42.36 dB at 25 MHz |
