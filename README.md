@@ -122,8 +122,22 @@ Run the tests:
 
     make test
 
-`make noise` and `make hd3` take the same arguments, and each prints the bench's own figures in
-any band; signoff's row verdicts are shown in the 1 MHz band only, where the rows bind. `make f3db CSV=run/ac.csv` prints the cutoff of
+`make noise` and `make hd3` take the same arguments. Each of the three shows the run as it goes:
+power-up, reset release, the offset trim, each search trial with its code, DONE, and then the .ac,
+.noise or tone run at the code found. It then prints which blocks ran extracted, the bench's own
+figures (make cal gives the attenuation at five times the band's cutoff, atten_5mhz_db in the 1 MHz
+band) and signoff's verdict on the rows that bind at that band, corner and temperature only, and it
+fails only when the bench itself failed. Runs at typical took these times on commit 8bc554e, with
+other runs sharing the machine's cores:
+
+| Target | Band | Run time |
+|---|---|---|
+| `make cal` | 1 MHz | 3.7 minutes |
+| `make cal` | 5 MHz | 2.9 minutes |
+| `make noise` | 1 MHz | 3.8 minutes |
+| `make hd3` | 1 MHz | 6.1 minutes |
+
+`make f3db CSV=run/ac.csv` prints the cutoff of
 one saved sweep (each `make cal` saves its calibrated sweep there). `make review` records the
 design-review runs, `make blocks` runs every block bench at every corner, and `make cal-bands` runs
 the calibration in every band at every corner (the 100 kHz band at 0 C and 70 C at the slow and fast corners, the ends of its specified range). `.ci/run` installs what CI needs, builds the logic,
@@ -181,7 +195,8 @@ fails as installed).
 
 `make model-sweep` runs the model in every band at every corner, and at typical a linearity sweep
 and a 64-period spectrum on the calibrated model; scripts/model_sweep_record.py writes the results,
-failures included, to doc/model_sweep.rst.
+failures included, to doc/model_sweep.rst. It takes about 23 minutes and rewrites
+doc/model_sweep.rst, a tracked file, so commit or restore that file after a run.
 
 ## Open items
 
