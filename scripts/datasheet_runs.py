@@ -11,8 +11,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import filter_model as fm
 import gemsaf_bench as gb
 import measure
+import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/gemsaf.toml"
@@ -259,15 +261,16 @@ wrdata output_noise.txt onoise_spectrum
 SENSITIVITY = 1.26
 
 
-def divider_step_fraction(path):
-    """The calibration step A as a fraction of VDDA, from the taps that circuits/divider.sp lists."""
-    taps = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"^\*\s+(lo|hi)\s+([0-9.]+)\s*$", line)
-        if match:
-            taps[match.group(1)] = float(match.group(2))
-    if set(taps) != {"lo", "hi"}:
-        raise FigureError("%s does not list the lo and hi taps" % path)
+def divider_step_fraction(folder):
+    """The calibration step A as a fraction of VDDA, from the divider_dc run beside the decision noise run."""
+    path = Path(folder, "divider_dc.log")
+    if not path.exists():
+        raise FigureError("%s is missing: run python3 scripts/datasheet_runs.py run" % path)
+    try:
+        fractions = spice.values(path.read_text(), [name + "_fraction" for name in fm.TAP_NAMES])
+        taps = fm.taps_from_fractions(fractions)
+    except (spice.SimulationError, fm.ModelError) as error:
+        raise FigureError("%s: %s" % (path, error)) from None
     return taps["hi"] - taps["lo"]
 
 
@@ -280,22 +283,28 @@ def decision_noise_deck(source):
     sys.path.insert(0, str(ROOT / "benches"))
     import noise as noise_bench
 
-    corner = {"corner": "typical", "header": str(source / "header.spice"), "netlist": str(source / "cells.spice"),
-              "vdd": 3.3, "vlogic": 1.2}
+    corner = decision_corner(source)
     found = gb.read_calibration(source, corner["vlogic"])
     deck = gb.static_deck(corner, DECISION_BAND, found["code"], 0, noise_bench.NOISE_INPUTS, DECISION_ANALYSIS,
                           start=found["final"], cal=1, step=1, comp_en=1, trim=found["trim"])
     return deck, found
 
 
+def decision_corner(source):
+    """The typical corner on the cal run's own header and cells."""
+    return {"corner": "typical", "header": str(source / "header.spice"), "netlist": str(source / "cells.spice"),
+            "vdd": 3.3, "vlogic": 1.2}
+
+
 def run_decision_noise():
-    """Run the .noise deck of a calibration trial in the 1 MHz band at typical."""
-    import spice
+    """Run the .noise deck of a calibration trial in the 1 MHz band at typical, and the divider's taps beside it."""
+    import model_decks as md
     source = command_log(DECISION_SOURCE, "cal").parent
     deck, found = decision_noise_deck(source)
     print("decision noise: code %d, trim %d, from %s" % (found["code"], found["trim"], source.relative_to(ROOT)),
           flush=True)
     spice.run(deck, ROOT / DECISION_FOLDER, "decision_noise")
+    md.divider_taps(decision_corner(source), ROOT / DECISION_FOLDER)
 
 
 def decision_noise(gain, vdd=3.3):
@@ -306,7 +315,7 @@ def decision_noise(gain, vdd=3.3):
     """
     freq, density = measure.load_ac(ROOT / DECISION_FOLDER / "output_noise.txt")
     output_rms = measure.noise_rms(freq, density, freq[0], DECISION_STOP_HZ)
-    step = 2 * divider_step_fraction(ROOT / "circuits/divider.sp") * vdd * gain
+    step = 2 * divider_step_fraction(ROOT / DECISION_FOLDER) * vdd * gain
     return {"output_uvrms": output_rms * 1e6,
             "output_20mhz_uvrms": measure.noise_rms(freq, density, freq[0], 20e6) * 1e6,
             "output_step_mv": step * 1e3,

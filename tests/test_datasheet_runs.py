@@ -35,12 +35,7 @@ code = 17
 in_uvrms = 77.25
 """
 
-DIVIDER = """* Calibration tap divider
-* taps as fractions of VDDA
-* lo   0.900000
-* hi   0.909090
-* bh   0.908036
-"""
+DIVIDER_RUN = (CASES / "divider_dc_typical.txt").read_text()
 
 
 def test_cal_output_gives_its_figures_and_views():
@@ -125,11 +120,15 @@ def test_run_names_follow_the_band_temperatures():
 
 
 def test_divider_step_fraction(tmp_path):
-    print("the step fraction from the divider's tap list")
-    path = tmp_path
-    assert runs.divider_step_fraction(write(path, "divider_case.sp", DIVIDER)) == pytest.approx(0.00909)
-    with pytest.raises(runs.FigureError, match="lo and hi"):
-        runs.divider_step_fraction(write(path, "divider_case.sp", DIVIDER.replace("* hi ", "* xx ")))
+    print("the step fraction from the divider_dc run")
+    write(tmp_path, "divider_dc.log", DIVIDER_RUN)
+    assert runs.divider_step_fraction(tmp_path) == pytest.approx(0.90906026866 - 0.89995928094, rel=1e-9)
+    write(tmp_path, "divider_dc.log", DIVIDER_RUN.replace("hi_fraction", "xx_fraction"))
+    with pytest.raises(runs.FigureError, match="missing from the output: hi_fraction"):
+        runs.divider_step_fraction(tmp_path)
+    (tmp_path / "divider_dc.log").unlink()
+    with pytest.raises(runs.FigureError, match="divider_dc.log is missing"):
+        runs.divider_step_fraction(tmp_path)
 
 
 def write(folder, name, text):
@@ -184,11 +183,11 @@ def test_decision_noise_of_a_flat_density(fake_root):
     freq = np.geomspace(1e4, 1e8, 161)
     lines = ["%.6e %.6e" % (f, 1e-7) for f in freq]
     write(fake_root / runs.DECISION_FOLDER, "output_noise.txt", "\n".join(lines) + "\n")
-    write(fake_root / "circuits", "divider.sp", DIVIDER)
+    write(fake_root / runs.DECISION_FOLDER, "divider_dc.log", DIVIDER_RUN)
     estimate = runs.decision_noise(gain=1.0, vdd=3.3)
     assert estimate["output_uvrms"] == pytest.approx(1e3 * np.sqrt(1 - 1e-4), rel=1e-3)
-    assert estimate["output_step_mv"] == pytest.approx(59.994, rel=1e-4)
-    assert estimate["cutoff_sigma_pct"] == pytest.approx(126 * 1e-3 / 0.059994, rel=1e-3)
+    assert estimate["output_step_mv"] == pytest.approx(60.0665, rel=1e-5)
+    assert estimate["cutoff_sigma_pct"] == pytest.approx(126 * 1e-3 / 0.0600665, rel=1e-3)
     halved = runs.decision_noise(gain=0.5, vdd=3.3)
     assert halved["cutoff_sigma_pct"] == pytest.approx(2 * estimate["cutoff_sigma_pct"], rel=1e-6)
 
