@@ -365,3 +365,36 @@ a fixed name in the temporary folder and deletes it after loading, and the ladde
 make pex ran the same import at the same time. Four trees building at once failed 4 of 20 rounds.
 layout/core.py now points the temporary folder at build/tmp of its own tree before it imports the
 library, and 24 such rounds ran without a failure.
+
+Latched pair after a kick
+-------------------------
+
+The impulse and overload benches took their final level from the record's own last periods, so an
+output that ran to a new level and stayed there passed: a synthetic record that ran 0.8 V apart gave a
+ring_ratio of 1.4e-16. Both benches now fail a case whose output ends more than 1% of its peak
+deviation away from its level before the kick or overload. The typical corner's records (commit
+2a71ec8, schematic blocks around the extracted core) end within 2.8e-5 of it in the impulse bench and
+within 5.6e-9 in the overload bench.
+
+Slack of an untimed design
+--------------------------
+
+With its clock on a port that does not exist, OpenSTA makes the clock virtual and warns only, and with
+no clock at all its worst slack is 1e30 s; either way the flow's slack rows passed. The flow script
+now fails unless the one clock, clk, is on port clk, check_setup finds no unconstrained endpoint, and
+both slacks lie below 1e29 s.
+
+Taps from the divider's table
+-----------------------------
+
+The model benches took the tap fractions from the comment table in circuits/divider.sp, which
+scripts/make_divider.py writes from its targets. They now take them from the divider_dc deck at the
+bench's corner: lo 0.899959 and hi 0.909060 at typical, against 0.900000 and 0.909090 in the table.
+
+Core-alone load
+---------------
+
+core_alone_ac loaded the core with a copy of the comparator's first input branch, with 4 um followers,
+while the comparator has 12 um followers. The deck now includes circuits/comparator.sp, powered down
+at trim code 32 as after DONE. At typical the extracted core's peaking went from 0.010 dB to 0.004 dB
+and its cutoff from 993.4 kHz to 994.8 kHz (commit 78ebf36).
