@@ -95,6 +95,23 @@ def test_crossing_rows_are_not_shown_at_the_corners_own_temperature(tmp_path):
     assert not any(line.startswith(("row cal_error_slowest", "row cal_error_fastest")) for line in lines)
 
 
+def test_a_slow_run_at_its_own_temperature_shows_no_crossing_row(tmp_path):
+    # signoff judged both crossing rows and function_typical on this run at -40 C.
+    build = build_folder(tmp_path, "cal_slow_-40C_1MHZ", name="slow_-40C_1MHZ")
+    judged = Path(str(build) + ".log").read_text()
+    assert "row cal_error_slowest" in judged and "row function_typical" in judged
+    _, lines = keep_run.report("cal", 2, "slow", "-40", build, CONFIG)
+    assert [line.split(",")[0] for line in lines[3:]] == ["row cal_error", "row cal_error_stretch", "row precal_spread",
+                                                          "row cal_cycles", "row attenuation", "row peaking"]
+    assert lines[4] == "row cal_error_stretch, missed: -2.567 % (at least -2, at most 2) at slow band=2.0 temp=-40.0"
+
+
+def test_a_slow_run_at_85c_shows_only_its_crossing_row(tmp_path):
+    build = build_folder(tmp_path, "cal_slow_85C_1MHZ", name="slow_85C_1MHZ")
+    _, lines = keep_run.report("cal", 2, "slow", "85", build, CONFIG)
+    assert lines[3:] == ["row cal_error_slowest, met: -0.55 % (at least -5, at most 5) at slow band=2.0 temp=85.0"]
+
+
 def test_a_binding_row_without_a_verdict_fails(tmp_path):
     build = build_folder(tmp_path, "cal_typical_27C_1MHZ")
     log = Path(str(build) + ".log")

@@ -27,3 +27,5 @@ third-order Butterworth lowpass at 1 MHz, simulated by
 | keep_run/cal_typical_27C_1MHZ/command.log | the cal bench's own output of that run | code 28, 1.00632 MHz, 41.99 dB at 5 MHz |
 | keep_run/cal_typical_27C_5MHZ.log | what `signoff sim` printed for `make cal BAND=5MHZ` at typical | keep_run prints no row |
 | keep_run/cal_typical_27C_5MHZ/command.log | the cal bench's own output of that run | code 24, 4.97769 MHz, 42.36 dB at 25 MHz |
+| keep_run/cal_slow_-40C_1MHZ.log, keep_run/cal_slow_-40C_1MHZ/command.log | `make cal CORNER=slow` at -40 C: signoff's lines and the bench's output | six rows shown, no crossing row; code 19, -2.567% |
+| keep_run/cal_slow_85C_1MHZ.log, keep_run/cal_slow_85C_1MHZ/command.log | `make cal CORNER=slow TEMP=85`: signoff's lines and the bench's output | only cal_error_slowest shown; code 54, -0.55% |
