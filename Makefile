@@ -1,9 +1,19 @@
 # Gemsaf build and benches
 
 CORNER ?= typical
-TEMP ?=
+# TEMP is taken from the command line only, as an environment's TEMP names a temporary folder.
+ifneq ($(origin TEMP),command line)
+TEMP :=
+endif
 BAND ?= 1MHZ
 CSV ?= run/ac.csv
+
+# The arguments stay in make. GNU make exports command-line variables to every recipe and passes
+# them to sub-makes, and tools read them: iverilog and others take TEMP as their temporary folder,
+# and the flow's own make reads CORNER. Recipes name each argument they pass on.
+unexport CORNER TEMP BAND CSV
+MAKEOVERRIDES :=
+
 CORNERS := typical slow fast
 BANDS := 100KHZ 500KHZ 1MHZ 5MHZ
 band_index = $(if $(filter 100KHZ,$(1)),0,$(if $(filter 500KHZ,$(1)),1,$(if $(filter 1MHZ,$(1)),2,$(if $(filter 5MHZ,$(1)),3,))))
@@ -121,13 +131,14 @@ model-sweep: model
 	python3 scripts/model_sweep_record.py run/model/sweep --commit $$(cat run/model/sweep/commit)
 
 # gate exposure at fast and at ss, 3.6 V, -40 C, supply current by block at typical, and the
-# datasheet page doc/datasheet_exposure.rst written from those three runs
+# datasheet page doc/datasheet_exposure.rst written from those three runs, on a clean tree whose
+# commit the page names
 # signoff judges no row on these benches, so each run's own exit status is the target's result.
 EXPOSURE_CONFIG ?= signoff/gemsaf.toml
 EXPOSURE_OUT ?= build/exposure
 
 exposure: rtl pex
-	@mkdir -p $(EXPOSURE_OUT)
+	@python3 benches/exposure.py commit $(EXPOSURE_OUT)
 	@echo "exposure: fast corner (ff, 3.6 V, 85 C)"
 	@signoff sim $(EXPOSURE_CONFIG) exposure --corner fast --samples 0 --out $(EXPOSURE_OUT)/fast \
 		> $(EXPOSURE_OUT)/fast.log 2>&1 || { tail -n 20 $(EXPOSURE_OUT)/fast.log >&2; exit 1; }
@@ -140,7 +151,7 @@ exposure: rtl pex
 	@signoff sim $(EXPOSURE_CONFIG) block_current --corner typical --samples 0 --out $(EXPOSURE_OUT)/current \
 		> $(EXPOSURE_OUT)/current.log 2>&1 || { tail -n 20 $(EXPOSURE_OUT)/current.log >&2; exit 1; }
 	@grep "^block_current typical" $(EXPOSURE_OUT)/current.log
-	python3 benches/exposure.py datasheet $(EXPOSURE_OUT)/fast $(EXPOSURE_OUT)/cold $(EXPOSURE_OUT)/current
+	python3 benches/exposure.py datasheet $(EXPOSURE_OUT)/commit $(EXPOSURE_OUT)/fast $(EXPOSURE_OUT)/cold $(EXPOSURE_OUT)/current
 
 # datasheet runs of every band at every corner, their figures and plots (doc/datasheet.rst)
 # every datasheet run not yet recorded under run/datasheet, two ngspice runs at a time
@@ -165,20 +176,45 @@ flow:
 	python3 flow/run_flow.py
 
 # argument checks, before anything is written
+# They run while make reads this file, so a wrong argument stops it (exit 2) before any recipe.
+# TEMP must lie where the kit's models hold: their temperature coefficients are extracted from
+# -40 C to 125 C (SG13G2 Process Specification, section 1.2).
+TEMP_MIN := -40
+TEMP_MAX := 125
+ARGUMENT_GOALS := check-args cal noise hd3
+without_number_characters = $(subst .,,$(subst -,,$(subst 0,,$(subst 1,,$(subst 2,,$(subst 3,,$(subst 4,,$(subst 5,,$(subst 6,,$(subst 7,,$(subst 8,,$(subst 9,,$(1)))))))))))))
+one_of = $(if $(filter-out 1,$(words $(2))),$(1) '$(2)' is not one word; give one of $(3),$(if $(filter $(2),$(3)),,$(1) '$(2)' is unknown; give one of $(3)))
+temp_error = $(if $(filter-out 1,$(words $(TEMP))),TEMP '$(TEMP)' is not one word; give a temperature in C, \
+	$(if $(call without_number_characters,$(TEMP)),TEMP '$(TEMP)' is not a number in C, \
+	$(shell awk 'BEGIN { t = "$(TEMP)"; if (t !~ /^-?[0-9]+(\.[0-9]+)?$$/) print "TEMP " t " is not a number in C"; \
+		else if (t + 0 < $(TEMP_MIN) || t + 0 > $(TEMP_MAX)) print "TEMP " t " C is outside the range of the kit models, $(TEMP_MIN) to $(TEMP_MAX) C" }')))
+
+ifneq ($(filter $(ARGUMENT_GOALS),$(MAKECMDGOALS)),)
+ifneq ($(call one_of,CORNER,$(CORNER),$(CORNERS)),)
+$(error $(call one_of,CORNER,$(CORNER),$(CORNERS)))
+endif
+ifneq ($(call one_of,BAND,$(BAND),$(BANDS)),)
+$(error $(call one_of,BAND,$(BAND),$(BANDS)))
+endif
+ifneq ($(and $(TEMP),$(strip $(temp_error))),)
+$(error $(strip $(temp_error)))
+endif
+endif
+
 check-args:
-	@test -n "$(filter $(CORNER),$(CORNERS))" || { echo "error: unknown CORNER '$(CORNER)'; valid: $(CORNERS)" >&2; exit 2; }
-	@test -n "$(filter $(BAND),$(BANDS))" || { echo "error: unknown BAND '$(BAND)'; valid: $(BANDS)" >&2; exit 2; }
-	@echo "$(run_temp)" | grep -Eq '^-?[0-9]+(\.[0-9]+)?$$' || { echo "error: TEMP '$(TEMP)' is not a number in C" >&2; exit 2; }
+	@echo "arguments: $(CORNER) corner, $(run_temp) C, $(BAND) band"
 
 # whole circuit from power-up, then the named analysis at the code found
 # signoff judges every printed figure against the 1 MHz band's rows, so its exit status is not this
-# target's result; keep_run prints the bench's figures and fails when the bench itself gave none.
+# target's result. keep_run shows the bench's progress as it runs, then the bench's own figures and
+# signoff's verdict on the rows that bind at this band, corner and temperature; it fails when the
+# bench itself failed.
 cal noise hd3: check-args rtl pex
 	@echo "$@: $(CORNER) corner, $(run_temp) C, $(BAND) band"
 	@mkdir -p build/$@
-	@signoff sim signoff/gemsaf.toml $@ --samples 0 --corner $(CORNER) --at temp=$(run_temp) --at band=$(call band_index,$(BAND)) \
-		--out build/$@/$(run_name) > build/$@/$(run_name).log 2>&1; echo "$@: signoff sim exited $$?, log in build/$@/$(run_name).log"
-	@python3 scripts/keep_run.py $@ $(BAND) build/$@/$(run_name) run/$@/$(run_name)
+	@python3 scripts/keep_run.py $@ $(BAND) $(CORNER) $(run_temp) build/$@/$(run_name) run/$@/$(run_name) -- \
+		signoff sim signoff/gemsaf.toml $@ --samples 0 --corner $(CORNER) --at temp=$(run_temp) \
+		--at band=$(call band_index,$(BAND)) --out build/$@/$(run_name)
 
 # design-review runs at the typical corner, kept under run/review
 review: rtl

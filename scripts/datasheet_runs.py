@@ -11,7 +11,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import filter_model as fm
+import gemsaf_bench as gb
 import measure
+import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/gemsaf.toml"
@@ -47,6 +50,10 @@ class RunFailed(RuntimeError):
     """A bench ran and reported its own failure."""
 
 
+class DirtyTree(RuntimeError):
+    """The working tree holds changes that its commit does not, so no run may name that commit."""
+
+
 def run_name(bench, band, corner, temp):
     return "%s_%s_%gC_%s" % (bench, corner, temp, BAND_NAMES[band])
 
@@ -79,39 +86,43 @@ def command(bench, band, corner, temp):
             "--at", "temp=%g" % temp, "--samples", "0", "--out", str(RUN_FOLDER / run_name(bench, band, corner, temp))]
 
 
-def start(run):
+def start(run, commit):
     """Run one bench through signoff sim and keep what it prints beside its folder.
 
     signoff judges every figure against the 1 MHz band's rows, so its exit status is kept but
-    not taken as the run's result; collect reads the bench's own output.
+    not taken as the run's result; collect reads the bench's own output. The run starts only on
+    the clean tree of the commit that the runs began on, and records that commit.
     """
     name = run_name(*run)
     words = command(*run)
+    if tree_commit() != commit:
+        raise DirtyTree("%s: the checked-out commit is no longer %s" % (name, commit))
     print("start %s: %s" % (name, " ".join(words)), flush=True)
-    head = head_commit()
     begun = datetime.datetime.now(datetime.timezone.utc)
     with open(ROOT / RUN_FOLDER / (name + ".txt"), "w") as printout:
         status = subprocess.run(words, cwd=ROOT, stdout=printout, stderr=subprocess.STDOUT).returncode
     ended = datetime.datetime.now(datetime.timezone.utc)
-    record = {"command": " ".join(words), "head": head, "exit": status, "started": begun.isoformat(timespec="seconds"),
-              "ended": ended.isoformat(timespec="seconds")}
+    record = {"command": " ".join(words), "commit": commit, "exit": status,
+              "started": begun.isoformat(timespec="seconds"), "ended": ended.isoformat(timespec="seconds")}
     (ROOT / RUN_FOLDER / (name + ".json")).write_text(json.dumps(record, indent=1) + "\n")
     print("end %s: signoff sim exited %d after %.0f s" % (name, status, (ended - begun).total_seconds()), flush=True)
     return status
 
 
-def run_all(selected):
+def run_all(selected, commit):
     (ROOT / RUN_FOLDER).mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        list(pool.map(start, selected))
+        list(pool.map(lambda run: start(run, commit), selected))
 
 
 # Reading a run
 
 def figure_names(bench, band=None):
-    """The figures that a bench prints in a band."""
+    """The figures that a bench prints in a band; cal names its attenuation at five cutoffs by the band."""
     if bench == "idd" and band not in (None, 3):
         return IDD_OTHER_BANDS
+    if bench == "cal" and band is not None:
+        return [gb.ATTEN_NAMES[band] if name == "atten_5mhz_db" else name for name in FIGURE_NAMES[bench]]
     return FIGURE_NAMES[bench]
 
 
@@ -250,15 +261,16 @@ wrdata output_noise.txt onoise_spectrum
 SENSITIVITY = 1.26
 
 
-def divider_step_fraction(path):
-    """The calibration step A as a fraction of VDDA, from the taps that circuits/divider.sp lists."""
-    taps = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"^\*\s+(lo|hi)\s+([0-9.]+)\s*$", line)
-        if match:
-            taps[match.group(1)] = float(match.group(2))
-    if set(taps) != {"lo", "hi"}:
-        raise FigureError("%s does not list the lo and hi taps" % path)
+def divider_step_fraction(folder):
+    """The calibration step A as a fraction of VDDA, from the divider_dc run beside the decision noise run."""
+    path = Path(folder, "divider_dc.log")
+    if not path.exists():
+        raise FigureError("%s is missing: run python3 scripts/datasheet_runs.py run" % path)
+    try:
+        fractions = spice.values(path.read_text(), [name + "_fraction" for name in fm.TAP_NAMES])
+        taps = fm.taps_from_fractions(fractions)
+    except (spice.SimulationError, fm.ModelError) as error:
+        raise FigureError("%s: %s" % (path, error)) from None
     return taps["hi"] - taps["lo"]
 
 
@@ -268,26 +280,31 @@ def decision_noise_deck(source):
     The divider, the tap switches and the comparator are on, as during a trial, and the operating
     point starts from the end of the calibration record.
     """
-    import gemsaf_bench as gb
     sys.path.insert(0, str(ROOT / "benches"))
     import noise as noise_bench
 
-    corner = {"corner": "typical", "header": str(source / "header.spice"), "netlist": str(source / "cells.spice"),
-              "vdd": 3.3, "vlogic": 1.2}
+    corner = decision_corner(source)
     found = gb.read_calibration(source, corner["vlogic"])
     deck = gb.static_deck(corner, DECISION_BAND, found["code"], 0, noise_bench.NOISE_INPUTS, DECISION_ANALYSIS,
                           start=found["final"], cal=1, step=1, comp_en=1, trim=found["trim"])
     return deck, found
 
 
+def decision_corner(source):
+    """The typical corner on the cal run's own header and cells."""
+    return {"corner": "typical", "header": str(source / "header.spice"), "netlist": str(source / "cells.spice"),
+            "vdd": 3.3, "vlogic": 1.2}
+
+
 def run_decision_noise():
-    """Run the .noise deck of a calibration trial in the 1 MHz band at typical."""
-    import spice
+    """Run the .noise deck of a calibration trial in the 1 MHz band at typical, and the divider's taps beside it."""
+    import model_decks as md
     source = command_log(DECISION_SOURCE, "cal").parent
     deck, found = decision_noise_deck(source)
     print("decision noise: code %d, trim %d, from %s" % (found["code"], found["trim"], source.relative_to(ROOT)),
           flush=True)
     spice.run(deck, ROOT / DECISION_FOLDER, "decision_noise")
+    md.divider_taps(decision_corner(source), ROOT / DECISION_FOLDER)
 
 
 def decision_noise(gain, vdd=3.3):
@@ -298,7 +315,7 @@ def decision_noise(gain, vdd=3.3):
     """
     freq, density = measure.load_ac(ROOT / DECISION_FOLDER / "output_noise.txt")
     output_rms = measure.noise_rms(freq, density, freq[0], DECISION_STOP_HZ)
-    step = 2 * divider_step_fraction(ROOT / "circuits/divider.sp") * vdd * gain
+    step = 2 * divider_step_fraction(ROOT / DECISION_FOLDER) * vdd * gain
     return {"output_uvrms": output_rms * 1e6,
             "output_20mhz_uvrms": measure.noise_rms(freq, density, freq[0], 20e6) * 1e6,
             "output_step_mv": step * 1e3,
@@ -311,10 +328,26 @@ def passband_gain(name, bench="cal"):
     return float(mag[0])
 
 
-def head_commit():
-    """The commit checked out when a run starts."""
-    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                          check=True).stdout.strip()
+def git(*words, root=None):
+    result = subprocess.run(["git", *words], cwd=root or ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise DirtyTree("git %s failed: %s" % (" ".join(words), result.stderr.strip()))
+    return result.stdout
+
+
+def tree_commit(root=None):
+    """The full hash of the commit checked out, on a tree that holds nothing else.
+
+    Any change to a tracked file, staged or not, and any untracked file outside run/ and build/,
+    where the runs write, makes the tree dirty.
+    """
+    commit = git("rev-parse", "--verify", "HEAD", root=root).strip()
+    changes = [line for line in git("status", "--porcelain", "--untracked-files=all", root=root).splitlines()
+               if not (line.startswith("?? ") and line[3:].startswith(("run/", "build/")))]
+    if changes:
+        raise DirtyTree("the tree holds changes that commit %s does not: %s%s"
+                        % (commit[:7], "; ".join(changes[:5]), " and %d more" % (len(changes) - 5) if len(changes) > 5 else ""))
+    return commit
 
 
 def main():
@@ -336,10 +369,17 @@ def main():
         if unknown:
             sys.exit("datasheet_runs: no such run: %s" % ", ".join(unknown))
         names = arguments.names or [name for name in runs if not (ROOT / RUN_FOLDER / (name + ".json")).exists()]
-        print("datasheet_runs: %d runs, %d at a time" % (len(names), PARALLEL_RUNS), flush=True)
-        run_all([runs[name] for name in names])
-        if DECISION_SOURCE in names or not (ROOT / DECISION_FOLDER / "output_noise.txt").exists():
-            run_decision_noise()
+        try:
+            commit = tree_commit()
+            print("datasheet_runs: %d runs, %d at a time, on commit %s" % (len(names), PARALLEL_RUNS, commit), flush=True)
+            run_all([runs[name] for name in names], commit)
+            if DECISION_SOURCE in names or not (ROOT / DECISION_FOLDER / "output_noise.txt").exists():
+                if tree_commit() != commit:
+                    raise DirtyTree("decision noise: the checked-out commit is no longer %s" % commit)
+                run_decision_noise()
+                (ROOT / DECISION_FOLDER / "commit").write_text(commit + "\n")
+        except DirtyTree as error:
+            sys.exit("datasheet_runs: stopped before the run: %s" % error)
         return
 
     # collect every figure

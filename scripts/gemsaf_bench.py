@@ -288,14 +288,19 @@ wrdata ac.txt gain
 """
 
 
+# attenuation at five times the band's cutoff, named by its frequency; the 1 MHz band's is the
+# attenuation row's atten_5mhz_db
+ATTEN_NAMES = {0: "atten_500khz_db", 1: "atten_2500khz_db", 2: "atten_5mhz_db", 3: "atten_25mhz_db"}
+
+
 def ac_figures(folder, band):
-    """Cutoff, its error, peaking and 5 MHz attenuation from the .ac sweep."""
+    """Cutoff, its error, peaking and the attenuation at five times the band's cutoff from the .ac sweep."""
     import measure
     freq, mag = measure.load_ac(Path(folder, "ac.txt"))
     fc = measure.f3db(freq, mag)
     target = BANDS[band][1]
     return {"fc_hz": fc, "error_pct": measure.cutoff_error_pct(fc, target),
-            "peaking_db": measure.peaking_db(freq, mag), "atten_5mhz_db": measure.atten_db(freq, mag, at=5e6)}
+            "peaking_db": measure.peaking_db(freq, mag), ATTEN_NAMES[band]: measure.atten_db(freq, mag, at=5 * target)}
 
 
 def netlist_views(path):
@@ -369,6 +374,8 @@ def calibrate(corner, band, folder, load_pf=LOAD_PF, after_us=1.0, supply_record
     stop_us = RESET_RELEASE_US + CYCLES_TO_DONE[band] * CLOCK_NS / 1000 + after_us
     Path(folder).mkdir(parents=True, exist_ok=True)
     place_logic(folder)
+    print("calibration: power-up from 0 us, reset release at %.3f us, DONE due after %d cycles, run to %.2f us"
+          % (RESET_RELEASE_US, CYCLES_TO_DONE[band], stop_us), flush=True)
     spice.run(calibration_deck(corner, band, stop_us, load_pf, supply_record=supply_record), folder, "calibration")
     found = read_calibration(folder, corner["vlogic"])
     print("calibration: trim %d, code %d, half %d, done after %d cycles"

@@ -35,12 +35,7 @@ code = 17
 in_uvrms = 77.25
 """
 
-DIVIDER = """* Calibration tap divider
-* taps as fractions of VDDA
-* lo   0.900000
-* hi   0.909090
-* bh   0.908036
-"""
+DIVIDER_RUN = (CASES / "divider_dc_typical.txt").read_text()
 
 
 def test_cal_output_gives_its_figures_and_views():
@@ -125,11 +120,15 @@ def test_run_names_follow_the_band_temperatures():
 
 
 def test_divider_step_fraction(tmp_path):
-    print("the step fraction from the divider's tap list")
-    path = tmp_path
-    assert runs.divider_step_fraction(write(path, "divider_case.sp", DIVIDER)) == pytest.approx(0.00909)
-    with pytest.raises(runs.FigureError, match="lo and hi"):
-        runs.divider_step_fraction(write(path, "divider_case.sp", DIVIDER.replace("* hi ", "* xx ")))
+    print("the step fraction from the divider_dc run")
+    write(tmp_path, "divider_dc.log", DIVIDER_RUN)
+    assert runs.divider_step_fraction(tmp_path) == pytest.approx(0.90906026866 - 0.89995928094, rel=1e-9)
+    write(tmp_path, "divider_dc.log", DIVIDER_RUN.replace("hi_fraction", "xx_fraction"))
+    with pytest.raises(runs.FigureError, match="missing from the output: hi_fraction"):
+        runs.divider_step_fraction(tmp_path)
+    (tmp_path / "divider_dc.log").unlink()
+    with pytest.raises(runs.FigureError, match="divider_dc.log is missing"):
+        runs.divider_step_fraction(tmp_path)
 
 
 def write(folder, name, text):
@@ -184,11 +183,11 @@ def test_decision_noise_of_a_flat_density(fake_root):
     freq = np.geomspace(1e4, 1e8, 161)
     lines = ["%.6e %.6e" % (f, 1e-7) for f in freq]
     write(fake_root / runs.DECISION_FOLDER, "output_noise.txt", "\n".join(lines) + "\n")
-    write(fake_root / "circuits", "divider.sp", DIVIDER)
+    write(fake_root / runs.DECISION_FOLDER, "divider_dc.log", DIVIDER_RUN)
     estimate = runs.decision_noise(gain=1.0, vdd=3.3)
     assert estimate["output_uvrms"] == pytest.approx(1e3 * np.sqrt(1 - 1e-4), rel=1e-3)
-    assert estimate["output_step_mv"] == pytest.approx(59.994, rel=1e-4)
-    assert estimate["cutoff_sigma_pct"] == pytest.approx(126 * 1e-3 / 0.059994, rel=1e-3)
+    assert estimate["output_step_mv"] == pytest.approx(60.0665, rel=1e-5)
+    assert estimate["cutoff_sigma_pct"] == pytest.approx(126 * 1e-3 / 0.0600665, rel=1e-3)
     halved = runs.decision_noise(gain=0.5, vdd=3.3)
     assert halved["cutoff_sigma_pct"] == pytest.approx(2 * estimate["cutoff_sigma_pct"], rel=1e-6)
 
@@ -197,3 +196,81 @@ def test_idd_figures_follow_the_band():
     assert "error5_pct" in runs.figure_names("idd", 3)
     assert "error_pct" in runs.figure_names("idd", 1) and "error5_pct" not in runs.figure_names("idd", 1)
 
+
+
+# The commit that the runs name
+
+def git_tree(folder):
+    """A repository with one commit of one tracked file, and no ignore list."""
+    for words in (["init", "-q"], ["config", "user.email", "bench@example.com"], ["config", "user.name", "bench"]):
+        runs.git(*words, root=folder)
+    (folder / "bench.py").write_text("print(1)\n")
+    runs.git("add", "bench.py", root=folder)
+    runs.git("commit", "-q", "-m", "bench", root=folder)
+    return runs.git("rev-parse", "HEAD", root=folder).strip()
+
+
+def test_clean_tree_gives_its_full_commit(tmp_path):
+    commit = git_tree(tmp_path)
+    assert len(commit) == 40
+    assert runs.tree_commit(tmp_path) == commit
+
+
+def test_run_and_build_outputs_leave_the_tree_clean(tmp_path):
+    commit = git_tree(tmp_path)
+    for folder in ("run/datasheet", "build/exposure"):
+        (tmp_path / folder).mkdir(parents=True)
+        (tmp_path / folder / "figures.txt").write_text("code = 28\n")
+    assert runs.tree_commit(tmp_path) == commit
+
+
+@pytest.mark.parametrize("change", [
+    lambda folder: (folder / "bench.py").write_text("print(2)\n"),
+    lambda folder: ((folder / "bench.py").write_text("print(2)\n"), runs.git("add", "bench.py", root=folder)),
+    lambda folder: (folder / "bench.py").unlink(),
+    lambda folder: (folder / "noise.py").write_text("print(3)\n"),
+    lambda folder: ((folder / "benches").mkdir(), (folder / "benches/run.sp").write_text("* deck\n")),
+])
+def test_a_changed_or_untracked_file_makes_the_tree_dirty(tmp_path, change):
+    git_tree(tmp_path)
+    change(tmp_path)
+    with pytest.raises(runs.DirtyTree, match="changes that commit"):
+        runs.tree_commit(tmp_path)
+
+
+def test_no_repository_is_not_a_clean_tree(tmp_path):
+    with pytest.raises(runs.DirtyTree, match="git rev-parse"):
+        runs.tree_commit(tmp_path)
+
+
+def test_runs_refuse_to_start_on_a_dirty_tree(tmp_path, monkeypatch, capsys):
+    git_tree(tmp_path)
+    (tmp_path / "bench.py").write_text("print(2)\n")
+    monkeypatch.setattr(runs, "ROOT", tmp_path)
+    started = []
+    monkeypatch.setattr(runs, "run_all", lambda selected, commit: started.append(selected))
+    monkeypatch.setattr(sys, "argv", ["datasheet_runs.py", "run"])
+    with pytest.raises(SystemExit, match="stopped before the run: the tree holds changes"):
+        runs.main()
+    assert started == []
+
+
+def test_each_run_records_its_commit(tmp_path, monkeypatch):
+    commit = git_tree(tmp_path)
+    monkeypatch.setattr(runs, "ROOT", tmp_path)
+    monkeypatch.setattr(runs, "command", lambda *run: ["true"])
+    (tmp_path / runs.RUN_FOLDER).mkdir(parents=True)
+    assert runs.start(("cal", 1, "typical", 27), commit) == 0
+    record = json.loads((tmp_path / runs.RUN_FOLDER / "cal_typical_27C_500KHZ.json").read_text())
+    assert record["commit"] == commit and record["exit"] == 0
+
+
+def test_a_run_refuses_a_tree_that_moved(tmp_path, monkeypatch):
+    commit = git_tree(tmp_path)
+    (tmp_path / "bench.py").write_text("print(2)\n")
+    runs.git("commit", "-q", "-am", "another", root=tmp_path)
+    monkeypatch.setattr(runs, "ROOT", tmp_path)
+    monkeypatch.setattr(runs, "command", lambda *run: ["true"])
+    with pytest.raises(runs.DirtyTree, match="no longer %s" % commit):
+        runs.start(("cal", 1, "typical", 27), commit)
+    assert not (tmp_path / runs.RUN_FOLDER / "cal_typical_27C_500KHZ.json").exists()

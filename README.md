@@ -114,18 +114,38 @@ found:
 
     make cal CORNER=typical TEMP=27 BAND=1MHZ
 
+CORNER is typical, slow or fast, BAND one of 100KHZ, 500KHZ, 1MHZ and 5MHZ, and TEMP a temperature
+in C from -40 to 125, the range of the kit's models (the corner's own temperature when you leave it
+out). make stops with exit 2 on any other value before it writes anything.
+
 Run the tests:
 
     make test
 
-`make noise` and `make hd3` take the same arguments, and each prints the bench's own figures in
-any band; signoff's row verdicts are shown in the 1 MHz band only, where the rows bind. `make f3db CSV=run/ac.csv` prints the cutoff of
+`make noise` and `make hd3` take the same arguments. Each of the three shows the run as it goes:
+power-up, reset release, the offset trim, each search trial with its code, DONE, and then the .ac,
+.noise or tone run at the code found. It then prints which blocks ran extracted, the bench's own
+figures (make cal gives the attenuation at five times the band's cutoff, atten_5mhz_db in the 1 MHz
+band) and signoff's verdict on the rows that bind at that band, corner and temperature only, and it
+fails only when the bench itself failed. Runs at typical took these times on commit 8bc554e, with
+other runs sharing the machine's cores:
+
+| Target | Band | Run time |
+|---|---|---|
+| `make cal` | 1 MHz | 3.7 minutes |
+| `make cal` | 5 MHz | 2.9 minutes |
+| `make noise` | 1 MHz | 3.8 minutes |
+| `make hd3` | 1 MHz | 6.1 minutes |
+
+`make f3db CSV=run/ac.csv` prints the cutoff of
 one saved sweep (each `make cal` saves its calibrated sweep there). `make review` records the
 design-review runs, `make blocks` runs every block bench at every corner, and `make cal-bands` runs
 the calibration in every band at every corner (the 100 kHz band at 0 C and 70 C at the slow and fast corners, the ends of its specified range). `.ci/run` installs what CI needs, builds the logic,
 runs the tests and `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `make datasheet`
 makes the datasheet's runs in every band at every corner, collects their figures into
-run/datasheet/figures.json and draws its plots.
+run/datasheet/figures.json and draws its plots. The datasheet runs and `make exposure` start only on
+a clean tree (no changed file and no untracked file outside run/ and build/) and record the commit
+they run on, which the pages name; commit your changes first.
 
 ## Layout of the repository
 
@@ -175,7 +195,8 @@ fails as installed).
 
 `make model-sweep` runs the model in every band at every corner, and at typical a linearity sweep
 and a 64-period spectrum on the calibrated model; scripts/model_sweep_record.py writes the results,
-failures included, to doc/model_sweep.rst.
+failures included, to doc/model_sweep.rst. It takes about 23 minutes and rewrites
+doc/model_sweep.rst, a tracked file, so commit or restore that file after a run.
 
 ## Open items
 
