@@ -349,7 +349,7 @@ def main():
     print("logic bench: %s corner, %g pF load" % (corner["corner"], load_pf), flush=True)
     gb.say_views(corner)
     md.check_model()
-    taps = fm.read_taps(gb.ROOT / "circuits/divider.sp")
+    taps = md.divider_taps(corner, corner["dir"])
 
     failures = []
     comparator = None
