@@ -19,7 +19,11 @@ BAND_TIMING = {0: (50, (270, 380, 300, 240, 240, 240), 560),
 CYCLES_TO_DONE = {band: start + sum(rests) + 6 * cycles + 2 for band, (cycles, rests, start) in BAND_TIMING.items()}
 PARENTS = ["circuits/input_select.sp", "circuits/wire_loads.sp", "circuits/gemsaf_analog.sp"]
 LOAD_PF = 0.50
-RESET_RELEASE_US = 6.03125
+# Supplies and IREF ramp over the first microsecond. RST_N rises half a clock period after the
+# reset hold that README states, between clock edges.
+SUPPLY_RAMP_US = 1.0
+RESET_HOLD_US = 3.0
+RESET_RELEASE_US = SUPPLY_RAMP_US + RESET_HOLD_US + CLOCK_NS / 2 / 1000
 RECORD = ("v(clk) v(rst_n) v(done) v(outp) v(outn) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) "
           "v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(comp) v(step) v(zero) "
           "v(xip.xcore.n1p) v(xip.xcore.n1n) v(xip.xcore.n2p) v(xip.xcore.n2n)")
@@ -29,6 +33,16 @@ LOGIC_OUTPUTS = (["code%d" % b for b in range(5, -1, -1)] + ["half"]
                  + ["trim%d" % b for b in range(5, -1, -1)] + ["zero", "cal", "step", "comp_en"])
 # the logic harness buffers these, DONE's included, in this order
 HARNESS_OUTPUTS = LOGIC_OUTPUTS + ["done"]
+
+
+def start_window_us(band):
+    """Time from reset release to the first trim trial, W0 - 36 clock cycles, which the logic leaves for bias settling."""
+    return (BAND_TIMING[band][2] - 36) * CLOCK_NS / 1000
+
+
+def trim_start_us(band):
+    """When the first trim trial starts in a calibration run, from time zero."""
+    return RESET_RELEASE_US + start_window_us(band)
 
 
 def band_from_env(environ):

@@ -238,6 +238,65 @@ def ring_ratio(t, v, t0, fc, v_final=None):
     return max(float(deviation[window].max()), float(edges.max())) / peak
 
 
+
+def settling_time(t, v, start, final_from, tolerance=0.01, steady_share=0.1):
+    """Time from start until v stays within tolerance of its final value, and that value.
+
+    The final value is the mean of v from final_from to the end. The record's end counts as steady
+    when v moves there by at most steady_share of the tolerance band; otherwise, or when v still
+    leaves the band after final_from, no figure is given and ValueError says why. The settling
+    instant is where |v - final| last equals the band, by linear interpolation, and 0 when v stays
+    inside the band from start on.
+    """
+    t, v = _pair("t", t, "v", v, least=4)
+    start = _number("start", start)
+    final_from = _number("final_from", final_from)
+    tolerance = _number("tolerance", tolerance, positive=True)
+    if not t[0] <= start < final_from < t[-1]:
+        raise ValueError(f"the record, {t[0]:.4g} to {t[-1]:.4g} s, does not hold start {start:.4g} s "
+                         f"before final_from {final_from:.4g} s")
+    final_window = t >= final_from
+    if np.count_nonzero(final_window) < 2:
+        raise ValueError("fewer than 2 points after final_from")
+    final = float(np.mean(v[final_window]))
+    band = tolerance * abs(final)
+    if band == 0:
+        raise ValueError("the final value is 0, so a relative band is not defined")
+    drift = float(np.ptp(v[final_window]))
+    if drift > steady_share * band:
+        raise ValueError(f"not steady: the value moves by {drift:.3g} after final_from, more than "
+                         f"{steady_share:g} of the {band:.3g} band")
+    excess = np.abs(v - final) - band
+    outside = np.nonzero((t >= start) & (excess > 0))[0]
+    if not len(outside):
+        return 0.0, final
+    last = outside[-1]
+    if last + 1 >= len(t) or t[last] >= final_from:
+        raise ValueError(f"not settled: the value leaves the band at {t[last]:.4g} s, after final_from")
+    share = excess[last] / (excess[last] - excess[last + 1])
+    return float(t[last] + share * (t[last + 1] - t[last]) - start), final
+
+
+def tone_steadiness(t, v, f0, periods):
+    """Fundamental amplitude of the first and last of the last whole periods of a record.
+
+    Returns (first, last), each a one-period DFT bin, so a caller can hold their ratio to a
+    tolerance before it trusts a spectrum taken over those periods.
+    """
+    t, v = _pair("t", t, "v", v, least=4)
+    f0 = _number("f0", f0, positive=True)
+    if int(periods) != periods or periods < 2:
+        raise ValueError(f"periods must be a whole number of at least 2, not {periods!r}")
+    periods = int(periods)
+    end = t[-1]
+    first_end = end - (periods - 1) / f0
+    inside = t <= first_end + 1e-12 / f0
+    first = _tones(t[inside], v[inside], f0, 1, (1,))[0]
+    last = _tones(t, v, f0, 1, (1,))[0]
+    if first == 0 or last == 0:
+        raise ValueError(f"the record holds no tone at {f0:g} Hz in its first or last measured period")
+    return float(first), float(last)
+
 # Noise
 
 def noise_rms(freq, density, f1, f2):
