@@ -42,10 +42,11 @@ Rinp inp_src inp_pin 1k
 Rinn inn_src inn_pin 1k
 """
 
-# Held logic states for the bands that the search does not run: reset for 5 us as the pins ask,
-# then each trim and code bit in both states, so every switch gate sees both levels in each phase.
+# Held logic states for the bands that the search does not run: reset until the release of the
+# calibration runs, then each trim and code bit in both states, so every switch gate sees both levels
+# in each phase.
 HELD_STEP_NS = 500
-HELD_RESET_NS = 5000
+HELD_RESET_NS = gb.RESET_RELEASE_US * 1000
 HELD_STATES = (("reset", dict(code=32, half=0, cal=0, zero=0, step=0, comp_en=0, trim=32)),
                ("trim", dict(code=32, half=0, cal=1, zero=1, step=0, comp_en=1, trim=42)),
                ("trim", dict(code=32, half=0, cal=1, zero=1, step=0, comp_en=1, trim=21)),
@@ -679,13 +680,13 @@ def write_datasheet(fast_folder, cold_folder, current_folder, commit):
         "The exposure bench runs the whole circuit from a supply ramp through reset, the offset trim, the "
         "search and 2 us after DONE in the %s band, with the logic in d_cosim driving the level shifters "
         "through kit buffers. It then runs each of the other three bands with the logic's outputs held "
-        "through the same buffers: reset for 5 us, then the trim, trials with STEP low and high, and the "
-        "state after DONE, with every code and trim bit in both states. Each device's vgs and vds are read "
+        "through the same buffers: reset until %g us, then the trim, trials with STEP low and high, and "
+        "the state after DONE, with every code and trim bit in both states. Each device's vgs and vds are read "
         "from its PSP model at every time point, so switching overshoot counts. The model takes as source "
         "whichever channel terminal acts as one at that instant, so the two voltage columns pair the gate "
         "with each of its channel terminals, and the larger of the two is what the rating bounds. The "
         "settled column gives the largest held value, taken 20 ns before each phase ends."
-        % band_words(fast["band_searched"]))
+        % (band_words(fast["band_searched"]), gb.RESET_RELEASE_US))
     text.append("")
     text.append(
         "Of the %d hv MOSFETs of the IP, %s exceed %.1f V at some instant, and %s with held values alone. "

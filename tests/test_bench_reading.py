@@ -11,7 +11,7 @@ import spice
 
 VLOGIC = 1.2
 PERIOD = 62.5e-9
-RELEASE = 6.03125e-6
+RELEASE = gb.RESET_RELEASE_US * 1e-6
 
 
 TRIM_OFFSET = 2.5e-3

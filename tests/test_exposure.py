@@ -153,15 +153,17 @@ def test_search_without_a_logic_vector_fails():
 
 
 def test_held_phases_follow_the_states():
+    reset = exposure.HELD_RESET_NS * 1e-9
+    assert reset == pytest.approx(4.03125e-6)
     time = np.arange(0, 9000, 2.0) * 1e-9
     masks = exposure.held_phases(time, exposure.HELD_STATES)
     assert masks["power-up"][time < 1e-6].all() and not masks["power-up"][time >= 1e-6].any()
-    assert masks["reset"][(time >= 1e-6) & (time < 5e-6)].all() and not masks["reset"][time >= 5e-6].any()
+    assert masks["reset"][(time >= 1e-6) & (time < reset)].all() and not masks["reset"][time >= reset].any()
     assert not masks["reset"][time < 1e-6].any()
-    assert masks["trim"][(time >= 5e-6) & (time < 6e-6)].all()
-    assert masks["trial, step high"][(time >= 6.5e-6) & (time < 7e-6)].all()
-    assert masks["trial, step low"][(time >= 7e-6) & (time < 7.5e-6)].all()
-    assert masks["after DONE"][time >= 8e-6].all()
+    assert masks["trim"][(time >= reset) & (time < reset + 1e-6)].all()
+    assert masks["trial, step high"][(time >= reset + 1.5e-6) & (time < reset + 2e-6)].all()
+    assert masks["trial, step low"][(time >= reset + 2e-6) & (time < reset + 2.5e-6)].all()
+    assert masks["after DONE"][time >= reset + 3e-6].all()
 
 
 def test_settle_points_stand_a_margin_before_each_run_ends():
