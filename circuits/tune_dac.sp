@@ -98,13 +98,13 @@ xlowoff low band_sel3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; holds the extra f
 * kick joins it until a replica of the line follower, which sees the reference drain without the
 * line's lag, brings the sense device within a few nUT of the unit line's point. The sense then
 * pulls kickgate low, which cuts the kick and the replica's sink together, and the replica's source
-* floats up and keeps the sense on, so the path cannot kick again. Only the pull-up's 62 nA remains.
+* floats up and keeps the sense on, so the path cannot kick again. Only the pull-up's 70 nA remains.
 xkicksrc kicktop pref vdd vdd sg13_hv_pmos w=12u l=2u ng=2 ; 3.5 uA, three times the W/L of xpref, short to load pref lightly
 xkick kicktop kickgate udrain vss sg13_hv_nmos w=2u l=1u ng=1 ; switch, off with its gate at VSS
-xkickpull kickgate pref vdd vdd sg13_hv_pmos w=1u l=8u ng=1 ; 62 nA pull-up, the only current left once started
+xkickpull kickgate pref vdd vdd sg13_hv_pmos w=1u l=8u ng=1 ; 62 nA pull-up by ratio, the only current left once started
 xkicksense kickgate replica vss vss sg13_hv_nmos w=16u l=8u ng=16 ; twice the W/L of xunit, 16 times the pull-up at the line's point
 xreplica vdd udrain replica vss sg13_hv_nmos w=1u l=1u ng=1 ; xhelp at a quarter of its width, for the line's voltage without its load
 xrepswitch replica kickgate repsink vss sg13_hv_nmos w=1u l=1u ng=1 ; cuts the replica's sink with the kick
-xrepsink repsink nref vss vss sg13_hv_nmos w=3u l=6u ng=1 ; 0.5 uA, the replica a little above the line so the kick stops short
+xrepsink repsink nref vss vss sg13_hv_nmos w=1.5u l=6u ng=1 ; 0.25 uA, a fifth of the line density, so the replica reads high and the kick stops short
 
 .ends tune_dac
