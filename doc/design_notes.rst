@@ -365,3 +365,49 @@ a fixed name in the temporary folder and deletes it after loading, and the ladde
 make pex ran the same import at the same time. Four trees building at once failed 4 of 20 rounds.
 layout/core.py now points the temporary folder at build/tmp of its own tree before it imports the
 library, and 24 such rounds ran without a failure.
+
+Reference drain start-up
+------------------------
+
+The CI run's calibration record at the slow corner showed the tail current reaching the core about
+5.5 us after the supplies, in the 1 MHz band. xploc's 0.5 uA charged the 0.99 pF compensation
+capacitor on the reference drain (udrain) to about 1.76 V before the unit line could rise, and the
+output common mode was still falling from 0.85 to 0.72 V between the release at 6.03 us and 9 us,
+while the offset trim ran. tune_dac now has a start-up path: a 3.5 uA kick into udrain, switched
+off once a replica of the line follower shows the unit line near its point, after which the path
+stays off. The startup bench runs the whole circuit from the supply ramp with the logic in reset;
+in the 1 MHz band at the slow corner the tail current now settles within 1% 2.24 us after the
+supplies and the common mode 3.40 us after them (build/startup, commit 2aa4d27). The reset hold is
+now 3 us, against 2.15 us needed there once the logic's 1.25 us start window is counted.
+
+Start-up kick that relaxed
+--------------------------
+
+The first kick stopped when a sense device on the unit line outpulled its pull-up. While the
+follower charges the line's 5 pF its gate-source drop grows, so the line lags udrain, and udrain had
+run 0.1 to 0.14 V past its point when the sense switched. The line then overshot by 70 to 90 mV,
+the unit diode pulled udrain low, the sense let go, and the kick came back: at the fast corner the
+loop relaxed at about 1 MHz for the whole 20 us run. The sense now watches a replica of the
+follower that sees udrain without the line's load, at a fifth of the line's current density, so
+the kick stops short of the point. The kick's switch also cuts the replica's sink, so the replica's
+source floats up and holds the sense on, and the path cannot kick twice.
+
+Record length of the 100 kHz start-up
+-------------------------------------
+
+The first startup run at typical stopped its 100 kHz band record at 30 us and failed its own check:
+the common mode still rose by 1.6 mV in the last 6 us, more than a tenth of the 1% band. With
+about 0.05 uA per side the followers approach their point with a time constant near 7 us. The band
+now runs for 50 us and judges its last 10 us, and settles 11.0 to 12.0 us after the supplies,
+well inside the 32.75 us that the logic leaves before the trim in that band.
+
+HD3 bench before the start-up
+-----------------------------
+
+The 5 MHz band's HD3 of -32.7 dBc at slow in the datasheet came from the bench, not the core. Its
+tone started at 3 us and its four measured periods ran from 6 to 10 us, while the tail current
+reached the core at about 5.9 us. The first measured period held 136.8 mV of fundamental with
+12.7 mV of third harmonic, and the periods after it 146.0 mV with 0.075 mV; a window ending at
+12 us or later gave about -70.9 dBc. The tone now starts when the logic would start its trim, the
+reset release plus the band's start window, which row startup_hold keeps after the start-up. The
+bench fails when the fundamental of its first and last measured periods differ by more than 0.5%.

@@ -91,9 +91,16 @@ gate and channel, and up to 4.1 V at their switching edges, above the 3.3 V rati
 doc/datasheet_exposure.rst lists every such device and the supply current of each block (`make
 exposure`).
 
-Hold RST_N low for at least 5 us after VDDA, VLOGIC and IREF are valid, so that the tuning DAC and
-the filter's common mode have settled before the search starts. BAND must not change between reset
-release and DONE.
+Hold RST_N low for at least 3 us after VDDA, VLOGIC and IREF are valid, so that the tuning DAC and
+the filter's common mode have settled before the offset trim starts. The logic starts the trim 20
+clock cycles (1.25 us) after the release in the 1 MHz and 5 MHz bands, 76 cycles in the 500 kHz band
+and 524 in the 100 kHz band. The startup bench runs the whole circuit from a 1 us supply ramp with
+the logic in reset and takes the time until the tail current and the output common mode stay within
+1% of their final values. Less the band's window, that is the hold the band needs, and it is longest
+in the 1 MHz band at the slow corner: 2.15 us, and 2.07 to 2.20 us over 20 mismatch samples there
+(rows startup_hold and startup_hold_mismatch, schematic blocks with the extracted core, commit
+2aa4d27). The 3 us hold leaves 0.80 us of margin, and every whole-circuit bench releases reset 3 us
+after its supply ramp. BAND must not change between reset release and DONE.
 
 | BAND[1:0] | Band | Cycles to DONE |
 |---|---|---|

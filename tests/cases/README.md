@@ -19,3 +19,4 @@ third-order Butterworth lowpass at 1 MHz, simulated by
 | overload_garbled.txt | an overload record with a letter O in its fourth data line | overload.recovery_periods fails: garbled |
 | model_comparator_trim.txt | comparator_trim output at typical (code thresholds and figures) | 64 thresholds, code 0 at -21.8556 mV |
 | model_comparator_trim_garbled.txt | the same with a letter O in the code 40 line | parse_trim_table fails |
+| startup_garbled.txt | a start-up record (six vectors) with a letter O in its fourth data line | startup.read_record fails: garbled |
