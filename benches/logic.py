@@ -15,14 +15,17 @@ It prints each failed check, and failures, their count, for the logic_bench row.
 
 The filter is the Verilog-A model (build/model/gemsaf_filter.osdi) with its parameters from block
 simulations at the bench's corner in each band, as the model bench takes them; the comparator's,
-which no band changes, are simulated once. A wrapper subcircuit
+which no band changes, are simulated once, and the bands then run side by side, one process each
+(LOGIC_JOBS at once, all four by default). A wrapper subcircuit
 written into the run folder stands in for the blocks around it: the tune_dac's tail current as a
 straight line through the five codes that the parameter runs measure, the input select's taps, and
 the comparator's threshold for each trim code from the comparator_trim deck, and the delay of the
 decision (level_up rise and comparator delay, as the model bench takes it).
 """
 import argparse
+import concurrent.futures
 import math
+import multiprocessing
 import os
 import re
 import sys
@@ -340,54 +343,84 @@ def check_band(band, after, comp, expected, cutoffs):
     return failures
 
 
+def run_band(corner, band, load_pf, taps, comparator):
+    """One band: model parameters, the model's cutoff and trials, then the logic in d_cosim; its failed checks."""
+    name = gb.BANDS[band][0]
+    folder = corner["dir"] / ("band%d" % band)
+    folder.mkdir(parents=True, exist_ok=True)
+    failures = []
+
+    # model parameters from block simulations, as the model bench takes them
+    print("logic bench: %s band: model parameters" % name, flush=True)
+    found, parameters = md.model_at(corner, folder, band, load_pf, comparator=comparator)
+    offset = found["offset"]
+    law = tail_law(found["tails"])
+    print("logic bench: %s band: tail %.4f uA + %.5f uA a code, worst residual %.2f%%"
+          % (name, law["zero_a"] * 1e6, law["step_a"] * 1e6, law["residual_pct"]), flush=True)
+    thresholds = md.Anchored(found["table"], offset["comparator_mv"])
+    filter_path = folder / "logic_filter.sp"
+    filter_path.write_text(wrapper(parameters, law, thresholds, found["delay_s"], taps, band, corner["vdd"]))
+
+    # the model's cutoff at every code
+    print("logic bench: %s band: model cutoff at every code" % name, flush=True)
+    cutoffs = read_cutoffs(spice.run(cutoff_deck(parameters, law, band, taps["lo"] * corner["vdd"]), folder, "cutoff"))
+
+    # trim and code that the model's own decisions call for
+    print("logic bench: %s band: the model's trim and search outside the logic" % name, flush=True)
+    expected = model_decisions(folder, parameters, law, thresholds, found["delay_s"], taps, band, corner["vdd"])
+
+    # trim and search in d_cosim
+    print("logic bench: %s band: trim and search in d_cosim" % name, flush=True)
+    gb.place_logic(folder)
+    output = spice.run(search_deck(corner, band, filter_path), folder, "search", tolerate=REVERSAL)
+    count, largest = time_reversals(output)
+    print("logic bench: %s band: %d time reversals in the shim, largest %.3g s" % (name, count, largest), flush=True)
+    if largest > MAX_REVERSAL_S:
+        failures.append("%s band: the shim went back %.3g s, more than %g s" % (name, largest, MAX_REVERSAL_S))
+    after, comp = read_record(folder, corner["vlogic"])
+    return failures + check_band(band, after, comp, expected, cutoffs)
+
+
+def band_list(text):
+    """Band indices from a comma-separated list, each once."""
+    try:
+        bands = [int(word) for word in text.split(",")]
+    except ValueError as error:
+        raise spice.SimulationError("--bands %r is not a list of band indices" % text) from error
+    if not bands or len(set(bands)) != len(bands) or any(band not in gb.BANDS for band in bands):
+        raise spice.SimulationError("--bands %r must name each of 0, 1, 2, 3 at most once" % text)
+    return bands
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--bands", default="0,1,2,3", help="band indices to run")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("LOGIC_JOBS", "4")),
+                        help="bands run at once, one ngspice each (LOGIC_JOBS, 4 by default)")
     arguments = parser.parse_args()
+    bands = band_list(arguments.bands)
+    if arguments.jobs < 1:
+        raise spice.SimulationError("--jobs %d: at least one band must run" % arguments.jobs)
     corner = spice.corner()
     load_pf = gb.load_from_env(os.environ)
-    print("logic bench: %s corner, %g pF load" % (corner["corner"], load_pf), flush=True)
+    print("logic bench: %s corner, %g pF load, bands %s, %d at once"
+          % (corner["corner"], load_pf, ", ".join(gb.BANDS[band][0] for band in bands), arguments.jobs), flush=True)
     gb.say_views(corner)
     md.check_model()
     taps = fm.read_taps(gb.ROOT / "circuits/divider.sp")
 
-    failures = []
-    comparator = None
-    for band in (int(text) for text in arguments.bands.split(",")):
-        name, target = gb.BANDS[band]
-        folder = corner["dir"] / ("band%d" % band)
-        folder.mkdir(parents=True, exist_ok=True)
+    # the comparator's trim table, offset and delays, which no band changes, once
+    print("logic bench: comparator parameters", flush=True)
+    comparator = md.comparator_parameters(corner, corner["dir"] / "comparator")
 
-        # model parameters from block simulations, as the model bench takes them
-        print("logic bench: %s band: model parameters" % name, flush=True)
-        found, parameters = md.model_at(corner, folder, band, load_pf, comparator=comparator)
-        comparator = {name: found[name] for name in ("table", "offset", "delays")}
-        offset = found["offset"]
-        law = tail_law(found["tails"])
-        print("logic bench: %s band: tail %.4f uA + %.5f uA a code, worst residual %.2f%%"
-              % (name, law["zero_a"] * 1e6, law["step_a"] * 1e6, law["residual_pct"]), flush=True)
-        thresholds = md.Anchored(found["table"], offset["comparator_mv"])
-        filter_path = folder / "logic_filter.sp"
-        filter_path.write_text(wrapper(parameters, law, thresholds, found["delay_s"], taps, band, corner["vdd"]))
-
-        # the model's cutoff at every code
-        print("logic bench: %s band: model cutoff at every code" % name, flush=True)
-        cutoffs = read_cutoffs(spice.run(cutoff_deck(parameters, law, band, taps["lo"] * corner["vdd"]), folder, "cutoff"))
-
-        # trim and code that the model's own decisions call for
-        print("logic bench: %s band: the model's trim and search outside the logic" % name, flush=True)
-        expected = model_decisions(folder, parameters, law, thresholds, found["delay_s"], taps, band, corner["vdd"])
-
-        # trim and search in d_cosim
-        print("logic bench: %s band: trim and search in d_cosim" % name, flush=True)
-        gb.place_logic(folder)
-        output = spice.run(search_deck(corner, band, filter_path), folder, "search", tolerate=REVERSAL)
-        count, largest = time_reversals(output)
-        print("logic bench: %s band: %d time reversals in the shim, largest %.3g s" % (name, count, largest), flush=True)
-        if largest > MAX_REVERSAL_S:
-            failures.append("%s band: the shim went back %.3g s, more than %g s" % (name, largest, MAX_REVERSAL_S))
-        after, comp = read_record(folder, corner["vlogic"])
-        failures += check_band(band, after, comp, expected, cutoffs)
+    # Each band runs in a process of its own, as the bands share nothing but the comparator; the
+    # slowest band, 100 kHz, goes first.
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=min(arguments.jobs, len(bands)), mp_context=context) as pool:
+        running = [pool.submit(run_band, corner, band, load_pf, taps, comparator) for band in sorted(bands)]
+        failures = []
+        for job in running:
+            failures += job.result()
 
     for text in failures:
         print("logic bench: FAIL %s" % text)

@@ -206,3 +206,13 @@ def test_tolerated_lines_are_left_out_of_the_error_scan_only(tmp_path, monkeypat
     assert "time reversal" in output
     with pytest.raises(spice.SimulationError):
         spice.run("* deck\n.end\n", tmp_path, "deck")
+
+
+def test_band_list_reads_the_bands_in_the_order_given():
+    assert logic.band_list("3,0,2") == [3, 0, 2]
+
+
+@pytest.mark.parametrize("text", ["", "0,0", "4", "-1", "one", "0,,1"])
+def test_band_list_refuses_a_garbled_list(text):
+    with pytest.raises(spice.SimulationError):
+        logic.band_list(text)
