@@ -57,6 +57,12 @@ REVERSAL = re.compile(r"^Error: time reversal \(([-+.0-9eE]+)->([-+.0-9eE]+)\) i
 MAX_REVERSAL_S = 1e-10
 # logic level width of the wrapper's smooth switches
 SWITCH_V = 0.05
+# ngspice's largest step in ns, which otherwise equals the 1 ns print step. In the 100 kHz band,
+# whose search is longest, 10 ns ran in 38% of the points with the same logic levels after every
+# edge, the same comp at every edge and comp's crossings within 0.2 ns. In the 5 MHz band it moved
+# comp's crossings by 1.7 ns and one decision, so the other bands keep the print step.
+MAX_STEP_NS = {0: 10}
+PRINT_STEP_NS = 1
 
 
 def tail_law(tails):
@@ -147,7 +153,7 @@ Xfilter {FILTER_PORTS} logic_filter
 .control
 pre_osdi {md.MODEL_OSDI}
 save {saved}
-tran 1n {stop_ns:g}n
+tran {PRINT_STEP_NS}n {stop_ns:g}n 0 {MAX_STEP_NS.get(band, PRINT_STEP_NS)}n
 wrdata logic.txt {saved}
 .endc
 .end
