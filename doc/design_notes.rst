@@ -365,3 +365,62 @@ a fixed name in the temporary folder and deletes it after loading, and the ladde
 make pex ran the same import at the same time. Four trees building at once failed 4 of 20 rounds.
 layout/core.py now points the temporary folder at build/tmp of its own tree before it imports the
 library, and 24 such rounds ran without a failure.
+
+CI time
+-------
+
+CI aims at 30 minutes on 8 cores, and ``signoff run signoff/gemsaf.toml`` alone took longer. A whole
+run of it on 61c40c6 (signoff's default of 8 jobs, on a machine shared with three other runs, so
+each wall time below is about twice what a free core gives) took 3,841 s and 13,984 s of CPU: 3,397 s
+for the rows, then 443 s for the faults, which start only after the last row. signoff starts the
+rows' runs in the order of the rows, locked rows first, 8 at a time, and a fault reruns its row at
+every corner of the row.
+
+The 36 whole-circuit calibration transients (cal at three corners, two crossings and 20 samples,
+noise and hd3 at three corners, idd at three corners and two crossings) took 8,411 s of CPU, 176 to
+272 s each and 60% of the run. The logic bench ran its four bands one after another, and its fault
+reran all of it; the comparator trim table took 111 s of it and the 100 kHz band's search 183 s, at
+ngspice's default largest step, which equals the 1 ns print step.
+
+The logic bench now simulates the comparator once and then runs each band in a process of its own
+(``LOGIC_JOBS``, four by default), and its 100 kHz band's search takes steps of up to 10 ns, 73,745
+points instead of 195,915. Its figures did not move: every band found the same trim, code, cycles
+and model cutoff, the logic levels after all 2,537 edges of the 100 kHz band and the comp read at
+each edge were the same, comp's crossings moved by at most 0.17 ns against the 1 ns read window, and
+the records of the other bands were identical. A 10 ns step in every band moved comp's crossings by
+1.7 ns in the 5 MHz band and one decision there (code 26 against 25), so the other bands keep 1 ns.
+``.ci/run`` runs the configurations side by side and prints its wall time and its CPU time (user
+plus system of everything it ran).
+
+CPU and wall time in seconds by bench, from the run of 61c40c6 and, for the logic bench, from
+``signoff sim`` on f506115 with two bands at once; the other benches did not change.
+
+=============================  ======================  ===================  ================  =========  ==========
+Bench                          Corners                 CPU before           Wall before       CPU after  Wall after
+=============================  ======================  ===================  ================  =========  ==========
+cal                            typical, slow, fast     227, 231, 211        469, 496, 461     same       same
+cal                            slow 85 C, fast -40 C   223, 238             465, 494          same       same
+cal, 20 samples                typical                 253 to 283 (5,388)   514 to 794        same       same
+noise                          typical, slow, fast     229, 232, 217        398, 404, 370     same       same
+hd3                            typical, slow, fast     357, 360, 341        611, 622, 573     same       same
+idd                            typical, slow, fast     190, 202, 184        334, 425, 393     same       same
+idd                            slow 85 C, fast -40 C   180, 202             370, 355          same       same
+impulse                        typical, slow, fast     116, 126, 114        165, 260, 211     same       same
+model                          typical, slow, fast     165, 277, 157        259, 524, 271     same       same
+mismatch, 20 samples           typical                 66 to 74 (1,401)     103 to 181        same       same
+overload                       typical, slow, fast     70, 75, 71           199, 243, 215     same       same
+offset_sample, 20 samples      typical                 4 to 8 (120)         7 to 22           same       same
+flow                           none                    512                  667               same       same
+logic                          none                    468                  854               337        248
+fault logic_trim_inverted      as logic                409                  439               as logic   as logic
+fault c2_bottom_plate, model   typical, slow, fast     151, 255, 133        161, 267, 140     same       same
+dac_loop, core_ac, reset       every corner            under 1 each         under 2 each      same       same
+=============================  ======================  ===================  ================  =========  ==========
+
+The logic bench's CPU after is that of the whole ``signoff sim``: the comparator took 133 s, and the
+bands 83, 45, 30 and 18 s. With four bands at once its wall time is the comparator's and the 100 kHz
+band's, about 225 s on free cores. Each run's CPU time laid out in signoff's order on 8 free cores
+gives 2,035 s for gemsaf.toml before (rows 1,625 s, faults 409 s) and 1,856 s after (rows 1,601 s,
+faults 255 s, now bounded by the model bench at the slow corner in the c2_bottom_plate fault). The
+build, DRC, LVS and tests take under 30 s. By this estimate, from CPU times on a shared machine, CI
+stays above 1,800 s, and the calibration transients are what is left to shorten.

@@ -101,7 +101,7 @@ Findings
      - cal, noise, hd3 and idd are command benches that read the code from the calibration
        transient and simulate again with it driven through the same kit buffers. Transients start
        from a supply ramp and use KLU.
-     - .ci/run prints its run time.
+     - .ci/run prints its wall and CPU time.
    * - S1
      - serious
      - Three gate-source drops with body effect need more than the 2.7 V input at the slow corner.
