@@ -424,3 +424,13 @@ gives 2,035 s for gemsaf.toml before (rows 1,625 s, faults 409 s) and 1,856 s af
 faults 255 s, now bounded by the model bench at the slow corner in the c2_bottom_plate fault). The
 build, DRC, LVS and tests take under 30 s. By this estimate, from CPU times on a shared machine, CI
 stays above 1,800 s, and the calibration transients are what is left to shorten.
+
+Calibration step
+----------------
+
+The calibration transient's largest step is its 2 ns print step. Its decks from the run of 61c40c6,
+rerun with a 5 ns limit, took 17 to 20% fewer points and found the same trim, code, cycles and
+lowest tail VDS at typical, slow and fast and at ss, 3.0 V, 85 C in the 1 MHz band, and in the
+5 MHz band at typical. At ff, 3.6 V, -40 C the deck stopped 0.43 us into the supply ramp with a time
+step too small at a core isolbox diode, as the hd3 tone decks did with longer steps. The calibration
+keeps its 2 ns.
