@@ -383,7 +383,7 @@ echo "static_offset_v = $&offset"
           % (static * 1e3, found["trim_offset_v"] * 1e3), flush=True)
 
 
-def calibrate(corner, band, folder, load_pf=LOAD_PF, after_us=1.0, supply_record=False):
+def calibrate(corner, band, folder, load_pf=LOAD_PF, after_us=0.25, supply_record=False):
     """Run the search from power-up and return what it found."""
     stop_us = RESET_RELEASE_US + CYCLES_TO_DONE[band] * CLOCK_NS / 1000 + after_us
     Path(folder).mkdir(parents=True, exist_ok=True)
