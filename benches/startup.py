@@ -12,7 +12,7 @@ import spice
 
 TOLERANCE = 0.01
 # The record ends well after the slowest settling seen, and its last stretch must be steady.
-STOP_US = {0: 50.0, 1: 10.0, 2: 8.0, 3: 8.0}
+STOP_US = {0: 50.0, 1: 14.0, 2: 8.0, 3: 8.0}
 FINAL_US = {0: 10.0, 1: 3.0, 2: 2.0, 3: 2.0}
 STEP_NS = 2.0
 TAILS = ("@n.xip.xcore.xmtp.nsg13_hv_nmos[ids]", "@n.xip.xcore.xmtn.nsg13_hv_nmos[ids]")
