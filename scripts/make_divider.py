@@ -149,7 +149,7 @@ def write_netlist(path, branches, arguments, fractions):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--f", type=float, default=0.4420, help="crossing fraction, lower bands")
-    parser.add_argument("--f5", type=float, default=0.3680, help="crossing fraction, 5 MHz band")
+    parser.add_argument("--f5", type=float, default=0.3734, help="crossing fraction, 5 MHz band")
     parser.add_argument("--step", type=float, default=0.00909, help="HI - LO as a fraction of VDDA")
     parser.add_argument("--lo", type=float, default=0.900, help="LO as a fraction of VDDA")
     parser.add_argument("--current", type=float, default=100e-6, help="string current at 3.3 V")
