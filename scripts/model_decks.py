@@ -202,10 +202,37 @@ def plain_header(corner):
                                                                      corner["netlist"])
 
 
+# The trim table's 64 bisections run as this many decks at once, each in its own folder, since
+# the table alone took most of a model bench's time.
+TRIM_CHUNKS = 8
+
+
+def trim_chunk_control(codes, vdd):
+    """Control block bisecting the threshold of each code, as comparator_trim does."""
+    lines = [".control", "set num_threads=1", "save ylogic vlogic vdd", "op"]
+    for code in codes:
+        lines += ["alter vtrim%d dc = %g" % (bit, vdd * ((code >> bit) & 1)) for bit in range(6)]
+        lines += ["set lo = -0.04", "set hi = 0.04", "repeat 24", "  let mid = ($lo + $hi)/2", "  set mid = $&mid",
+                  "  let vp = $mid/2", "  let vn = -$mid/2", "  alter voffp dc = $&vp", "  alter voffn dc = $&vn",
+                  "  op", "  let high = v(ylogic) gt v(vlogic)/2", "  if high", "    set hi = $mid", "  else",
+                  "    set lo = $mid", "  end", "end", "let threshold = 500*($lo + $hi)",
+                  "set threshold = $&threshold", 'echo "code %d threshold $threshold mV"' % code]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
 def comparator_table(corner, folder):
-    """Threshold of every trim code, from the comparator_trim deck at this corner."""
-    text = (ROOT / "benches/comparator_trim.sp").read_text().split("\n", 1)[1]
-    return fm.parse_trim_table(spice.run(plain_header(corner) + text, folder, "comparator_trim"))
+    """Threshold of every trim code at this corner, on the comparator_trim deck's circuit."""
+    from concurrent.futures import ThreadPoolExecutor
+    netlist = (ROOT / "benches/comparator_trim.sp").read_text().split("\n", 1)[1].split(".control")[0]
+    chunks = [list(range(start, fm.TRIM_CODES, TRIM_CHUNKS)) for start in range(TRIM_CHUNKS)]
+
+    def run_chunk(index):
+        deck = plain_header(corner) + netlist + trim_chunk_control(chunks[index], corner["vdd"])
+        return spice.run(deck, Path(folder, "comparator_trim_%d" % index), "comparator_trim")
+
+    with ThreadPoolExecutor(max_workers=TRIM_CHUNKS) as pool:
+        outputs = list(pool.map(run_chunk, range(TRIM_CHUNKS)))
+    return fm.parse_trim_table("\n".join(outputs))
 
 
 class ComparatorThresholds:

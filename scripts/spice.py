@@ -40,9 +40,10 @@ def write_spiceinit(folder):
 def run(deck_text, folder, name, tolerate=None):
     """Write a deck, run ngspice in batch mode, and return its output.
 
-    The output goes to the log as ngspice writes it, and its progress lines, those that begin
-    with PROGRESS, are printed as they come. Lines that match the regular expression tolerate
-    are left out of the error scan; the caller reads and judges them.
+    The standard output goes to the log as ngspice writes it, and its progress lines, those that
+    begin with PROGRESS, are printed as they come; the error output follows it at the end. Lines
+    that match the regular expression tolerate are left out of the error scan; the caller reads
+    and judges them.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -51,19 +52,26 @@ def run(deck_text, folder, name, tolerate=None):
     deck.write_text(deck_text)
     log = folder / (name + ".log")
     print("running %s in %s" % (deck.name, folder), flush=True)
+    # Keep the error output apart, since ngspice writes it unbuffered and it would split a line
+    # of the buffered standard output that a reader parses.
+    errors = folder / (name + ".stderr")
     lines = []
     try:
-        with open(log, "w") as stream, subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, text=True,
-                                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT) as process:
+        with open(log, "w") as stream, open(errors, "w") as error_stream, \
+                subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, text=True,
+                                 stdout=subprocess.PIPE, stderr=error_stream) as process:
             for line in process.stdout:
                 lines.append(line)
                 stream.write(line)
                 if line.startswith(PROGRESS):
                     print(line.rstrip("\n"), flush=True)
             returncode = process.wait()
+            error_text = errors.read_text()
+            stream.write(error_text)
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not installed") from error
-    output = "".join(lines)
+    errors.unlink()
+    output = "".join(lines) + error_text
     if returncode != 0:
         raise SimulationError("%s: ngspice exited %d, see %s" % (deck.name, returncode, log))
     scanned = output

@@ -260,3 +260,13 @@ def test_a_delay_that_is_no_delay_fails(broken):
     delays = dict({"delay_ns": 4.5, "delay5_ns": 3.7, "up_rise_ns": 0.4}, **broken)
     with pytest.raises(Exception):
         md.decision_delay(delays, 2)
+
+
+def test_trim_chunks_bisect_each_code_once_with_its_bits():
+    import model_decks as md
+    codes = [code for start in range(md.TRIM_CHUNKS) for code in range(start, fm.TRIM_CODES, md.TRIM_CHUNKS)]
+    assert sorted(codes) == list(range(fm.TRIM_CODES))
+    control = md.trim_chunk_control([5], 3.3)
+    assert "alter vtrim0 dc = 3.3" in control and "alter vtrim2 dc = 3.3" in control
+    assert "alter vtrim1 dc = 0" in control and "alter vtrim5 dc = 0" in control
+    assert control.count("repeat 24") == 1 and 'echo "code 5 threshold $threshold mV"' in control

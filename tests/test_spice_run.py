@@ -65,3 +65,14 @@ def test_a_failed_ngspice_fails(tmp_path, monkeypatch):
         monkeypatch.setenv(name, value)
     with pytest.raises(spice.SimulationError, match="ngspice exited 3"):
         spice.run("* deck\n.end\n", tmp_path / "run", "deck")
+
+
+def test_error_output_never_splits_a_line_of_the_output(tmp_path, monkeypatch):
+    body = ("printf 'code 52 thresh'\necho 'Note: vtrim1: dc value used for op' >&2\n"
+            "printf 'old 15.8 mV\\n'\necho 'code 53 threshold 16.5 mV'\n")
+    for name, value in fake_ngspice(tmp_path, body).items():
+        monkeypatch.setenv(name, value)
+    output = spice.run("* deck\n.end\n", tmp_path / "run", "deck")
+    assert output.splitlines() == ["code 52 threshold 15.8 mV", "code 53 threshold 16.5 mV",
+                                   "Note: vtrim1: dc value used for op"]
+    assert (tmp_path / "run/deck.log").read_text() == output
