@@ -99,16 +99,46 @@ Output load and the ADC
 
 The rated load of 0.50 ± 0.03 pF per side is part of the last ladder capacitor, so the full rated
 load must stay connected from the release of RST_N until DONE rises, and whenever you need the
-calibrated cutoff. Hold the ADC in acquisition during calibration. An ADC whose sampling capacitor
-is disconnected during the search halves that load, and the cutoff then ends 10% or more low once
-the capacitor connects.
+calibrated cutoff. The outputs drive that continuous load only. While a sampling ADC tracks, its
+capacitor is part of the ladder too, so connect OUTP and OUTN to a buffered ADC input, or to a
+driver whose input is the rated load, and keep any sampler in hold, disconnected from the pins,
+until DONE rises.
+
+The output_load bench shows what an unbuffered sampler does. It calibrates the whole circuit from
+power-up in the 1 MHz band at typical (code 28), then connects a kit MIM capacitor of 4 pF to each
+output through 500 Ohm of rppd and a kit transmission gate, with the rated 0.5 pF still on the pins,
+and switches the gate from a track/hold clock through two kit inverters. The figures come from one
+run on commit 6d270d5, with the core extracted and every other block on its schematic.
+
+.. list-table:: An unbuffered 4 pF sampler on each output, 1 MHz band, typical
+   :header-rows: 1
+
+   * - Figure
+     - Rated load only
+     - Sampler in track
+   * - Cutoff
+     - 1.006 MHz
+     - 442 kHz (-56%)
+   * - Passband peaking
+     - 0.00 dB
+     - 4.45 dB
+   * - Attenuation at 5 MHz
+     - 42.0 dB
+     - 55.0 dB
+   * - 200 kHz tone sampled at 2.5 MHz, 50 samples: error against the unloaded output
+     -
+     - 63.4 mV peak, 44.3 mV rms, of a 147 mV amplitude
+
+The held value equals the loaded pin voltage at each sampling edge, so the error comes from the
+sampler slowing the filter, not from the sampler settling. No row judges these figures.
 
 Start-up and calibration
 ------------------------
 
-Bring up VDDA, VLOGIC and IREF, with CLK running, and hold RST_N low for at least 5 us after all
-three are valid, so that the tuning DAC and the filter's common mode have settled before the search
-starts. Feed IREF from a source whose compliance ends at VDDA. Set BAND[1:0] before the release,
+Bring up VDDA, VLOGIC and IREF, with CLK running, and hold RST_N low for at least 3 us after all
+three are valid, so that the tuning DAC and the filter's common mode have settled before the offset
+trim starts. A start-up path in the tuning DAC charges its reference drain until the DAC nears its
+point and then switches itself off; the start-up figures are under Results. Feed IREF from a source whose compliance ends at VDDA. Set BAND[1:0] before the release,
 and do not change it until DONE rises.
 
 On the release the IP switches its filter input from INP and INN to an internal tap divider, trims
@@ -160,7 +190,7 @@ The signal on INP and INN is ignored until DONE.
 
 Every cal run below counted exactly these cycles to DONE. The figure shows one calibration from
 power-up at typical in the 1 MHz band (run cal_typical_27C_1MHZ, described under Results). The
-supplies ramp in the first microsecond and RST_N is released at 6.03 us. The comparator is high
+supplies ramp in the first microsecond and RST_N is released at 4.03 us. The comparator is high
 during part of the offset trim, and the code settles at 28 after the six trials.
 
 .. figure:: datasheet_calibration.png

@@ -537,3 +537,24 @@ lowest tail VDS at typical, slow and fast and at ss, 3.0 V, 85 C in the 1 MHz ba
 5 MHz band at typical. At ff, 3.6 V, -40 C the deck stopped 0.43 us into the supply ramp with a time
 step too small at a core isolbox diode, as the hd3 tone decks did with longer steps. The calibration
 keeps its 2 ns.
+
+Tap of the 5 MHz band
+---------------------
+
+The level shifters' new output order moved the release of each trial to the PMOS edge of the tap
+switches, about 0.3 ns earlier, and the comparator's moved enable switch shortened its delay by
+0.3 ns. In the 5 MHz band, where a nanosecond is 1.6% of the sample instant, the calibrated error
+moved from +0.47% to -1.50% at fast and from -1.54% to -3.12% at ff, 3.6 V, -40 C (idd, commit
+d336739 with the comparator change). The 5 MHz band's crossing fraction was raised from 0.3680
+to 0.3734, and the idd runs of commit 544275c found -0.45% at typical, -0.71% at slow, +0.47% at
+fast, +2.21% at ss, 3.0 V, 85 C and -3.12% at ff, 3.6 V, -40 C, where the search ends at code 1.
+
+Split output lines
+------------------
+
+The CI run of 335b781 failed model_agreement at slow: the model bench found 63 of the 64 trim codes.
+Once ngspice's output was streamed for progress, its error output went into the same pipe, and
+ngspice writes that unbuffered: a note on the trim source landed in the middle of the line "code 52
+threshold ... mV". The runner now keeps the error output in a file of its own and appends it after
+the standard output, and a test feeds it such a split line. No figure was read wrongly, because a
+split line fails the parse.

@@ -3,10 +3,14 @@ Design review
 
 The plan of Gemsaf was reviewed before design work by reviewers who had no part in it, with the
 specification and the plan alone. They worked concrete cases through it and reported faults they could
-show. The plan was then fixed. A second reading of the fixed plan found five more cases (S1 to S5).
-This table keeps each finding, what was done, and the run that covers it. Every figure comes from the
-schematic (no block is drawn yet) and names the bench and corner that made it. The runs of the table
-are recorded by ``make review`` unless another command is named.
+show. The plan was then fixed. A second reading of the fixed plan found five more cases (S1 to S5),
+and the first landings on transistors found seven more (L1 to L7). Once the filter was signed off, a
+review of it, tried as a new user would, found fourteen faults (F1 to F14, in their own section
+below). Each table keeps the finding, what was done, and the run or test that covers it. The filter
+core is now drawn and extracted (capacitance only), and every other block is its schematic. Figures
+in rows R1 to R10 and S1 to S4 that name no CI run were taken before the core was drawn, on its
+schematic; a row that names a CI run or a commit took the extracted core. The runs of the first
+table are recorded by ``make review`` unless another command is named.
 
 Findings
 --------
@@ -49,12 +53,15 @@ Findings
      - The offset of core plus comparator, about 6.5 mV sigma at the filter input, exceeds the step.
      - Offset trim through the filter before the search, both inputs on LO, by a 6-bit trim DAC in
        the comparator, 0.7 mV a step.
-     - comparator_trim, every corner: -21.7 to +23.1 mV (typical), -20.9 to +22.9 mV (slow),
-       steps of 0.69 to 0.73 mV, monotonic. cal_offset, typical: with +18.7 mV and -18.7 mV built
-       into the core by a widened follower (2.9 sigma), the trim settles at codes 56 and 4 and the
-       calibrated error is -1.63% and +1.21%, against +0.64% with none. The first run, with a
+     - comparator_trim on a55f329, every corner: codes 0 and 63 at -21.0 and +23.9 mV (typical),
+       -20.3 and +23.5 mV (slow), -21.5 and +24.2 mV (fast), about ±22 mV from code 32, steps of
+       0.69 to 0.73 mV, monotonic. cal_offset, typical (before the comparator was resized): with
+       +18.7 mV and -18.7 mV built into the core by a widened follower (2.9 sigma), the trim settled
+       at codes 56 and 4 and the calibrated error was -1.63% and +1.21%. The first run, with a
        0.48 mV step and a 23 mV offset, railed the trim and missed by -23% (doc/design_notes.rst).
-       The mismatch row is not built yet.
+       Rows offset_trim_reach, cal_mismatch and mismatch, 20 samples at typical, CI run of
+       CI_COMMIT: offset before trim OFFSET_RANGE, calibrated error CALMM_RANGE on transistors and
+       MODELMM_RANGE on the model.
    * - R4
      - serious
      - The output load is part of C3, and the comparator is on during the search and off during use.
@@ -88,12 +95,14 @@ Findings
      - A half-LSB cell switched on after the sixth trial, before DONE.
      - logic_harness (half rises one cycle before DONE); row cal_error.
    * - R9
-     - minor
-     - Gate drives on VDDA reach 3.6 V at the fast corner, above the 3.3 V rating of hv gates.
-     - Not clamped. Every switch, level shifter and inverter on VDDA sees its full swing gate to
-       source or drain; the core stays at or below 2.09 V and the bias at or below 2.28 V.
-     - exposure bench (make exposure): 421 devices at ff, 3.6 V, 85 C and 399 at ss, 3.6 V, -40 C
-       exceed 3.3 V, up to 4.08 V at switching edges; listed in doc/datasheet_exposure.rst.
+     - serious
+     - Gate drives on VDDA reach 3.6 V at the fast corner, above the 3.3 V rating of hv gates, and
+       switching edges lifted gates and switched nodes up to 4.08 V (F13).
+     - Held swings are not clamped: every switch, level shifter and inverter on VDDA sees its full
+       swing gate to source or drain, while the core and the bias stay near 2 V. The edges above
+       VDDA are removed where the circuit allows it (F13), and the datasheet lists every exposed
+       device with its highest edge above VDDA and that edge's duration.
+     - exposure bench (make exposure), doc/datasheet_exposure.rst: EXPOSURE_SUMMARY.
    * - R10
      - minor
      - .ac and .noise recompute the operating point, where d_cosim sits at reset; three calibrating
@@ -197,6 +206,129 @@ Findings
        further 5%, and reference devices of 6 um by 6 um (tail spread 2.5% sigma, tail_sample).
      - Rows cal_error_slowest, cal_error_fastest, cal_error_5mhz_slowest and
        cal_error_5mhz_fastest. Extracted core: codes 54 (-0.65%) and 5 (+0.99%) in the 1 MHz band.
+
+Repairs after sign-off
+----------------------
+
+A review of the signed-off filter, tried as a new user would and read as a design review, found the
+faults below. None moved a locked figure out of its limit, but several made a figure say more than it
+showed, and one stopped the README's main command on a fresh clone. CI_COMMIT names the commit whose
+CI run covers the rows that CI judges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - ``make cal CORNER=typical TEMP=27 BAND=1MHZ`` stopped at once on a fresh clone: make exported
+       TEMP to every recipe, and iverilog took it as its temporary folder.
+     - CORNER, TEMP, BAND and CSV are not exported, and TEMP is taken from the command line only.
+     - tests/test_make.py builds the logic on a clean copy with TEMP=-40 and TEMP=27; ``make cal``
+       at typical on d3bc81f: code 28, +0.632%, 2.9 minutes.
+   * - F2
+     - serious
+     - At the slow corner the tail current reached the core about 5.5 us after the supplies, and the
+       output common mode was still falling while the offset trim ran after a 5 us reset hold.
+     - A start-up path in tune_dac kicks the reference drain with 3.5 uA until a replica of the line
+       follower shows the unit line near its point, then stays off (design notes). The startup
+       bench times the tail current and the output common mode to 1% of their final values in
+       every band; the reset hold is 3 us.
+     - Rows startup_hold (every corner) and startup_hold_mismatch (20 samples at slow), CI run of
+       CI_COMMIT: reset hold needed STARTUP_CORNERS; STARTUP_MISMATCH over the samples, against 3 us.
+   * - F3
+     - serious
+     - The 5 MHz band's HD3 of -32.7 dBc at slow was a bench artefact: the tone was measured while the
+       tail current was still arriving.
+     - The tone starts at the reset release plus the band's start window, which startup_hold keeps
+       after the start-up, and the bench fails when the fundamental differs by more than 0.5%
+       between its first and last measured periods.
+     - tests/test_hd3.py; the 5 MHz band's hd3 at every corner in doc/datasheet.rst (datasheet runs).
+   * - F4
+     - serious
+     - ring_ratio and overload recovery took their reference from the record's own end, so an output
+       that latched to a new level passed.
+     - Each output must end within 1% of its peak deviation from its level before the kick or
+       overload; the real records end within 2.8e-5 (impulse) and 5.6e-9 (overload) of it.
+     - tests/test_impulse.py, latched records in both orders; rows impulse and overload_recovery,
+       CI run of CI_COMMIT: IMPULSE_FIGS.
+   * - F5
+     - serious
+     - The flow's slack rows passed when nothing was timed: a clock on a missing port becomes a
+       virtual clock, and with no clock the worst slack is 1e30 s.
+     - run_flow.py fails unless exactly one clock, clk, is on port clk, no endpoint is
+       unconstrained, and each slack lies below 1e29 s.
+     - tests/test_flow.py on real reports (good, missing port, no clock); flow rows, CI run of
+       CI_COMMIT: FLOW_FIGS.
+   * - F6
+     - serious
+     - The datasheet named a commit that is not in the history, and the exposure page a commit with
+       uncommitted changes.
+     - Each datasheet run and ``make exposure`` refuse a dirty tree and record the commit they ran on.
+     - tests/test_datasheet_runs.py and tests/test_exposure.py; doc/datasheet.rst and
+       doc/datasheet_exposure.rst from the runs on DATASHEET_COMMIT.
+   * - F7
+     - minor
+     - This document said that no block was drawn, and R3 that the mismatch row was not built.
+     - The opening and R3 are brought up to date.
+     - This document.
+   * - F8
+     - minor
+     - The model read the tap fractions from a comment table in the divider's netlist.
+     - The model, mismatch, logic and model_records benches take the taps from the divider_dc deck at
+       their corner.
+     - tests/test_model.py; model at typical on 51b02b7: lo 0.899959, hi 0.909060, error -1.13%;
+       row model_agreement in CI.
+   * - F9
+     - minor
+     - core_alone_ac loaded the core with the comparator's old 4 um input followers.
+     - The deck includes the comparator as it is, powered down at trim code 32.
+     - tests/test_core_alone_deck.py; row core_alone_peaking at typical on 78ebf36: 0.0044 dB;
+       ``make pex-ac``: 1.0062 MHz schematic, 0.9948 MHz extracted.
+   * - F10
+     - minor
+     - ``make cal`` relayed signoff's row lines for the wrong band and view, and exited 0 when the
+       bench failed.
+     - keep_run prints the views, the bench's own figures named for the band (attenuation at five
+       times the cutoff), and signoff's verdict only on rows that bind at the run's band, corner
+       and temperature; it exits non-zero only when the bench failed.
+     - tests/test_keep_run.py on real run logs; ``make cal`` runs on 8bc554e and 79e1527.
+   * - F11
+     - minor
+     - ``make cal``, ``make noise`` and ``make hd3`` printed nothing for minutes.
+     - The d_cosim wrapper prints the reset release, the trim, each trial and DONE, ngspice's output is
+       streamed, and make follows the bench's log. README gives each target's run time.
+     - tests/test_progress.py and tests/test_spice_run.py; ``make cal`` at typical on d3bc81f.
+   * - F12
+     - minor
+     - TEMP=200 ended in a singular matrix, and CORNER="slow typical" in a usage error with a stray
+       file.
+     - make checks each argument while it reads the Makefile: one word, a known corner and band, and
+       TEMP within -40 to 125 C, the range of the kit's models (SG13G2 process specification,
+       section 1.2); exit 2 before anything is written.
+     - tests/test_make.py, 30 wrong arguments.
+   * - F13
+     - serious
+     - At 3.6 V, 421 of 521 hv devices exceeded the 3.3 V gate rating, up to 4.08 V at switching
+       edges.
+     - The level shifters switch both pull-downs at their sources and let their falling outputs lead,
+       so a switch turns on through its PMOS first and its charge pushes the taps down; the
+       comparator's enable switch sits below its output sink (design notes). What remains is the
+       full supply across rail-to-rail gates, listed with each edge's height and duration.
+     - exposure bench on DATASHEET_COMMIT, doc/datasheet_exposure.rst: EXPOSURE_SUMMARY.
+   * - F14
+     - serious
+     - A sampling ADC's capacitor on the outputs becomes part of C3 while it tracks (review V1).
+     - The pin table and the datasheet rate the outputs for the 0.50 ± 0.03 pF load only, so a
+       sampling ADC needs a buffer or a driver and stays in hold until DONE. The output_load bench
+       shows what a 4 pF sampler behind a tgate and 500 Ohm does.
+     - output_load at typical on 6d270d5: cutoff 442 kHz in track against 1.006 MHz, 4.45 dB of
+       peaking, sampled error up to 63.4 mV of a 147 mV amplitude at 2.5 MHz sampling.
 
 Crossings
 ---------

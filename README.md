@@ -72,7 +72,7 @@ gives every band at every corner.
 | VDDA, VSS | supply | 3.0 to 3.6 V | analog supply and ground |
 | VLOGIC | supply | 1.2 V ± 10% | logic supply |
 | INP, INN | in | common mode 0.9 VDDA | filter input |
-| OUTP, OUTN | out | 0.50 ± 0.03 pF per side | filter output, common mode 0.73 to 1.91 V in the 1 MHz band |
+| OUTP, OUTN | out | 0.50 ± 0.03 pF per side, continuous; no sampling capacitor | filter output, common mode 0.73 to 1.91 V in the 1 MHz band |
 | IREF | in | 1 uA into the pin, from a source whose compliance ends at VDDA | reference current |
 | CLK, RST_N, BAND[1:0] | in | VLOGIC | 16 MHz clock, reset, band |
 | DONE, CODE[5:0] | out | VLOGIC | calibration done and the code found |
@@ -82,9 +82,13 @@ below it: 1.32 V at typical, 0.73 V at slow and 1.91 V at fast in the 1 MHz band
 lower in the higher bands, whose tail current is larger (0.98 V at typical in the 5 MHz band, `make cal BAND=5MHZ`). Set the ADC's input range to suit.
 The rated load of 0.50 ± 0.03 pF per side is part of
 the last ladder capacitor, so the full load must be connected from reset release until DONE and
-whenever you need the calibrated cutoff. Hold the ADC in acquisition during calibration; an ADC whose
-sampling capacitor is disconnected at start-up makes the search settle on a code that is 10% or more
-off once the capacitor is connected.
+whenever you need the calibrated cutoff. The outputs drive that continuous load only. A sampling
+ADC's capacitor becomes part of the ladder while it tracks, so connect the outputs to a buffered ADC
+input or a driver whose input is the rated load, and keep any sampler in hold, disconnected from the
+pins, until DONE. The output_load bench shows why: with a 4 pF sampler behind a transmission gate and
+500 Ohm on each output, the 1 MHz band's cutoff falls to 442 kHz in track with 4.45 dB of peaking,
+and a 200 kHz tone sampled at 2.5 MHz is off the unloaded output by up to 63.4 mV of its 147 mV
+amplitude (typical, commit 6d270d5, extracted core).
 
 At a 3.6 V supply the switches, level shifters and inverters on VDDA carry the full supply between
 gate and channel, and up to 4.1 V at their switching edges, above the 3.3 V rating of hv gates;
