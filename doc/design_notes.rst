@@ -545,7 +545,7 @@ The level shifters' new output order moved the release of each trial to the PMOS
 switches, about 0.3 ns earlier, and the comparator's moved enable switch shortened its delay by
 0.3 ns. In the 5 MHz band, where a nanosecond is 1.6% of the sample instant, the calibrated error
 moved from +0.47% to -1.50% at fast and from -1.54% to -3.12% at ff, 3.6 V, -40 C (idd, commit
-d336739 with the comparator change). The 5 MHz band's crossing fraction was raised from 0.3680
+8def6dd). The 5 MHz band's crossing fraction was raised from 0.3680
 to 0.3734, and the idd runs of commit 544275c found -0.45% at typical, -0.71% at slow, +0.47% at
 fast, +2.21% at ss, 3.0 V, 85 C and -3.12% at ff, 3.6 V, -40 C, where the search ends at code 1.
 
