@@ -78,23 +78,6 @@ rusage time traniter tranpoints
 """
 
 
-def level_shift(time, value, kick_at, final_from):
-    """Final level less the level before the kick, over the peak deviation from that level.
-
-    The level before the kick is the mean of the record before kick_at, the final level the mean
-    from final_from to the end.
-    """
-    before = time < kick_at
-    if np.count_nonzero(before) < 2:
-        raise spice.SimulationError("the record holds fewer than 2 points before the kick")
-    start = float(np.mean(value[before]))
-    final = float(np.mean(value[time >= final_from]))
-    peak = float(np.max(np.abs(value[time >= kick_at] - start)))
-    if peak == 0:
-        raise spice.SimulationError("the output never leaves its level after the kick")
-    return (final - start) / peak
-
-
 def ring(folder, band):
     """Late ringing over peak, about the mean of the last two periods of the record.
 
@@ -118,7 +101,7 @@ def ring(folder, band):
         raise spice.SimulationError("impulse record %s ends at %.4g s, before %.4g s" % (path, time[-1], stop))
     final_from = stop - FINAL_PERIODS * period
     for name, value in (("outp", outp), ("outn", outn)):
-        shift = level_shift(time, value, kick_at, final_from)
+        shift = measure.level_shift(time, value, kick_at, final_from)
         if abs(shift) > SHIFT_SHARE:
             raise spice.SimulationError("%s ends %.3g of its peak deviation away from its level before the kick, "
                                         "more than %g: the pair has latched (%s)" % (name, shift, SHIFT_SHARE, path))

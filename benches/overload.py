@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import gemsaf_bench as gb
+import measure
 import spice
 
 BAND = 2
@@ -126,23 +127,6 @@ def read_record(folder):
     return data[:, 0], data[:, 1], data[:, 3]
 
 
-def level_shift(time, value, start, final_from):
-    """Final level less the level before start, over the peak deviation from that level.
-
-    The level before start is the mean of the record before it, the final level the mean from
-    final_from to the end.
-    """
-    before = time < start
-    if np.count_nonzero(before) < 2:
-        raise spice.SimulationError("the record holds fewer than 2 points before the overload")
-    level = float(np.mean(value[before]))
-    final = float(np.mean(value[time >= final_from]))
-    peak = float(np.max(np.abs(value[time >= start] - level)))
-    if peak == 0:
-        raise spice.SimulationError("the output never leaves its level after the overload")
-    return (final - level) / peak
-
-
 def recovery_periods(folder):
     """Recovery of the slower output, in cutoff periods.
 
@@ -155,7 +139,7 @@ def recovery_periods(folder):
         raise spice.SimulationError("overload record in %s ends at %.4g s, before %.4g s" % (folder, time[-1], stop))
     final_from = stop - FINAL_PERIODS * period
     for name, value in (("outp", outp), ("outn", outn)):
-        shift = level_shift(time, value, start, final_from)
+        shift = measure.level_shift(time, value, start, final_from)
         if abs(shift) > SHIFT_SHARE:
             raise spice.SimulationError("%s ends %.3g of its peak deviation away from its level before the overload, "
                                         "more than %g: the pair has latched (%s)" % (name, shift, SHIFT_SHARE, folder))

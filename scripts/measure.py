@@ -347,3 +347,20 @@ def worst(values, sense):
     if sense == "abs":
         return float(array[np.argmax(np.abs(array))])
     raise ValueError(f"sense must be max, min or abs, not {sense!r}")
+
+
+def level_shift(time, value, start, final_from):
+    """Final level less the level before start, over the peak deviation from that level.
+
+    The level before start is the mean of the record before it, the final level the mean from
+    final_from to the end. An output that latches to a new level gives a share near 1.
+    """
+    before = time < start
+    if np.count_nonzero(before) < 2:
+        raise ValueError("the record holds fewer than 2 points before the disturbance")
+    level = float(np.mean(value[before]))
+    final = float(np.mean(value[time >= final_from]))
+    peak = float(np.max(np.abs(value[time >= start] - level)))
+    if peak == 0:
+        raise ValueError("the output never leaves its level after the disturbance")
+    return (final - level) / peak

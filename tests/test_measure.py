@@ -336,3 +336,20 @@ def test_harmonics_refuse_a_first_order_or_no_tone():
         measure.harmonics_dbc(t, np.sin(2 * np.pi * 200e3 * t), 200e3, 6, (1, 3))
     with pytest.raises(ValueError):
         measure.harmonics_dbc(t, np.zeros_like(t), 200e3, 6)
+
+
+
+@pytest.mark.parametrize("final", [0.8, -0.8, 0.0])
+def test_level_shift_of_a_known_record(final):
+    time = np.linspace(0, 10, 1001)
+    value = np.where(time < 2, 0.5, 0.5 + final)
+    value[(time >= 2) & (time < 3)] = 1.5
+    assert measure.level_shift(time, value, 2, 8) == pytest.approx(final, abs=1e-9)
+
+
+def test_level_shift_without_a_level_before_or_a_deviation_fails():
+    time = np.linspace(0, 10, 101)
+    with pytest.raises(ValueError):
+        measure.level_shift(time, np.ones_like(time), 0, 8)
+    with pytest.raises(ValueError):
+        measure.level_shift(time, np.ones_like(time), 2, 8)
