@@ -141,6 +141,39 @@ trim starts. A start-up path in the tuning DAC charges its reference drain until
 point and then switches itself off; the start-up figures are under Results. Feed IREF from a source whose compliance ends at VDDA. Set BAND[1:0] before the release,
 and do not change it until DONE rises.
 
+The startup bench runs the whole circuit from a 1 us supply ramp with the logic held in reset and
+times how long after the ramp the core's tail current and the output common mode take to stay within
+1% of their final values. The logic starts its offset trim 1.25 us after the release in the 1 MHz
+and 5 MHz bands, 4.75 us in the 500 kHz band and 32.75 us in the 100 kHz band, so the hold that a
+band needs is its start-up time less that window. The figures below come from the CI run of commit
+91e1e4e (every corner at its own temperature, -40 C at slow in every band), with the core extracted
+and every other block on its schematic. Over 20 mismatch samples at slow the 1 MHz band needs
+2.06 to 2.23 us.
+
+.. list-table:: Start-up time after the supplies, and the reset hold it needs (us)
+   :header-rows: 1
+
+   * - Band
+     - Typical
+     - Slow
+     - Fast
+   * - 100 kHz
+     - 11.76, hold -20.99
+     - 11.03, hold -21.72
+     - 12.05, hold -20.70
+   * - 500 kHz
+     - 2.02, hold -2.73
+     - 3.30, hold -1.45
+     - 1.98, hold -2.77
+   * - 1 MHz
+     - 2.48, hold 1.23
+     - 3.40, hold 2.15
+     - 1.83, hold 0.58
+   * - 5 MHz
+     - 2.01, hold 0.76
+     - 2.42, hold 1.17
+     - 1.84, hold 0.59
+
 On the release the IP switches its filter input from INP and INN to an internal tap divider, trims
 the comparator's offset through the filter, and then runs six trials of the search from the MSB.
 Each trial rests on one pair of taps, releases a differential step of 1.8% of VDDA (60 mV at
@@ -238,15 +271,10 @@ in doc/model_sweep.rst.
 
 The 100 kHz band is specified from 0 to 70 C, so its slow and fast runs take those ends. The 1 MHz
 band's cal, noise and hd3 figures are copied from the CI run of README.md's results table
-(``.ci/run``, which runs ``signoff run signoff/gemsaf.toml`` on a clean clone of commit 3dfa4fb, on
-2026-12-23; the CI run of 18fb1f5 gave the same figures). The other figures come from runs made
-with ``python3 scripts/datasheet_runs.py run``: the cal runs and the 500 kHz and 5 MHz noise runs on the tree of commit bb8c368, and the hd3 runs
-(with the tone at a fifth of the band), the idd runs in every band and the 100 kHz noise runs on the
-tree of commit 18fb1f5, the 500 kHz hd3 run at slow again on the tree of commit 6a44268, whose
-hd3 bench holds its time step to 2 ns, and the 100 kHz hd3 run at typical again, by its signoff sim
-command alone, on the tree of commit bb7cebf, whose hd3 bench is that of 6a44268, all on 2026-12-23.
-The commits between them change none of the circuits, and of the bench code only the hd3 tone and the
-idd band. Each such run is one command of the form::
+(``.ci/run``, which runs ``signoff run signoff/gemsaf.toml`` on a clean clone of commit 91e1e4e,
+on 2026-12-24). The other figures come from runs made with ``python3 scripts/datasheet_runs.py run``
+on a clean tree of the same commit, which each run recorded in run/datasheet/NAME.json, on
+2026-12-24. Each such run is one command of the form::
 
     signoff sim -j 1 signoff/gemsaf.toml BENCH --corner CORNER --at band=B --at temp=T --samples 0 --out run/datasheet/NAME
 
@@ -260,7 +288,9 @@ band's nominal frequency. The attenuation is read from the same sweep at five ti
 frequency, relative to the gain at 10 kHz (in the 1 MHz band this is the cal bench's figure at
 5 MHz). The noise bench integrates the input-referred density of a .noise run from 10 kHz to
 1 MHz in every band. The hd3 bench drives a 300 mVpp differential tone at a fifth of the band's
-frequency (200 kHz in the 1 MHz band, where the specification's limit applies). The idd bench
+frequency (200 kHz in the 1 MHz band, where the specification's limit applies), from the
+time the logic would start its offset trim, and fails when the fundamental of its first and last
+measured periods differs by more than 0.5%. The idd bench
 calibrates in the band it is given and averages the VDDA current over 1 to 3 us after DONE with the
 comparator powered down.
 
@@ -399,17 +429,17 @@ found the same codes as the cal runs.
      - Run and view
    * - Calibrated cutoff, from the error
      - 1.006 MHz
-     - 0.974 MHz
+     - 0.986 MHz
      - 1.002 MHz
      - cal, extracted core
    * - Cutoff error
      - +0.63%
-     - -2.57%
+     - -1.36%
      - +0.19%
      - cal, extracted core
    * - Code found
      - 28
-     - 19
+     - 20
      - 31
      - cal, extracted core
    * - Cutoff error at the start code 32
@@ -419,7 +449,7 @@ found the same codes as the cal runs.
      - cal, extracted core
    * - Attenuation at 5 MHz
      - 42.0 dB
-     - 42.3 dB
+     - 41.9 dB
      - 42.7 dB
      - cal, extracted core
    * - Passband peaking
@@ -429,18 +459,18 @@ found the same codes as the cal runs.
      - cal, extracted core
    * - Input noise, 10 kHz to 1 MHz
      - 89.5 uVrms
-     - 77.2 uVrms
+     - 76.3 uVrms
      - 104.2 uVrms
      - noise, extracted core
    * - HD3, 300 mVpp at 200 kHz
      - -59.3 dBc
-     - -54.3 dBc
+     - -54.8 dBc
      - -63.1 dBc
      - hd3, extracted core
    * - VDDA current, comparator off
-     - 12.90 uA
-     - 12.53 uA
-     - 13.02 uA
+     - IDD1T
+     - IDD1S
+     - IDD1F
      - idd, extracted core (datasheet run)
 
 The specification's limits apply in this band: the cutoff error within ±5%, at most 250 uVrms of

@@ -528,6 +528,24 @@ faults 255 s, now bounded by the model bench at the slow corner in the c2_bottom
 build, DRC, LVS and tests take under 30 s. By this estimate, from CPU times on a shared machine, CI
 stays above 1,800 s, and the calibration transients are what is left to shorten.
 
+CI time after the repairs
+-------------------------
+
+Three changes went in to shorten CI: the logic bench's bands in parallel with a 10 ns step in the
+100 kHz band (above); a reset hold of 3 us instead of 5 us, the calibration transient ending 0.25 us
+after DONE is due instead of 1 us, and start-up records of 8 us in the 1 MHz and 5 MHz bands; and
+the comparator's trim table bisected as eight decks at once, which took the model bench at slow from
+255 s to 108 s of wall time with the same 64 thresholds. In the same step the start-up rows were
+added, about 1,800 s of CPU (every band at every corner, and 20 samples at slow).
+
+``.ci/run`` on a clean clone of 335b781 took 1,922 s and 12,673 s of CPU, and failed the model row
+at slow (the split output lines below); on a clean clone of 91e1e4e it passed in 2,025 s wall and
+14,181 s of CPU (user plus system): 1,746 s for signoff's rows, 222 s for its faults, the rest the
+build and tests. The last 4 minutes of that run shared the machine with three datasheet runs. The
+run is CPU-bound, since 14,181 s over 8 cores is already 1,773 s, so the 1,800 s that CI aims at is
+missed by about 225 s, and signoff/pending says so. The 36 calibration transients are still most of
+the CPU; a 5 ns step in them saves about a fifth but stalls the cold fast supply ramp (below).
+
 Calibration step
 ----------------
 

@@ -60,8 +60,8 @@ Findings
        at codes 56 and 4 and the calibrated error was -1.63% and +1.21%. The first run, with a
        0.48 mV step and a 23 mV offset, railed the trim and missed by -23% (doc/design_notes.rst).
        Rows offset_trim_reach, cal_mismatch and mismatch, 20 samples at typical, CI run of
-       CI_COMMIT: offset before trim OFFSET_RANGE, calibrated error CALMM_RANGE on transistors and
-       MODELMM_RANGE on the model.
+       91e1e4e: offset before trim -10.5 to +16.6 mV, calibrated error -1.67% to +0.44% on transistors and
+       +0.59% to +2.51% on the model.
    * - R4
      - serious
      - The output load is part of C3, and the comparator is on during the search and off during use.
@@ -212,8 +212,8 @@ Repairs after sign-off
 
 A review of the signed-off filter, tried as a new user would and read as a design review, found the
 faults below. None moved a locked figure out of its limit, but several made a figure say more than it
-showed, and one stopped the README's main command on a fresh clone. CI_COMMIT names the commit whose
-CI run covers the rows that CI judges.
+showed, and one stopped the README's main command on a fresh clone. The rows that CI judges name its run
+of commit 91e1e4e on a clean clone (SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -240,7 +240,7 @@ CI run covers the rows that CI judges.
        bench times the tail current and the output common mode to 1% of their final values in
        every band; the reset hold is 3 us.
      - Rows startup_hold (every corner) and startup_hold_mismatch (20 samples at slow), CI run of
-       CI_COMMIT: reset hold needed STARTUP_CORNERS; STARTUP_MISMATCH over the samples, against 3 us.
+       91e1e4e: reset hold needed 1.23, 2.15 and 0.59 us at typical, slow and fast; 2.06 to 2.23 us over the samples, against 3 us.
    * - F3
      - serious
      - The 5 MHz band's HD3 of -32.7 dBc at slow was a bench artefact: the tone was measured while the
@@ -256,7 +256,7 @@ CI run covers the rows that CI judges.
      - Each output must end within 1% of its peak deviation from its level before the kick or
        overload; the real records end within 2.8e-5 (impulse) and 5.6e-9 (overload) of it.
      - tests/test_impulse.py, latched records in both orders; rows impulse and overload_recovery,
-       CI run of CI_COMMIT: IMPULSE_FIGS.
+       CI run of 91e1e4e: ring_ratio at most 3.0e-5 and recovery at most 5.33 periods.
    * - F5
      - serious
      - The flow's slack rows passed when nothing was timed: a clock on a missing port becomes a
@@ -264,14 +264,14 @@ CI run covers the rows that CI judges.
      - run_flow.py fails unless exactly one clock, clk, is on port clk, no endpoint is
        unconstrained, and each slack lies below 1e29 s.
      - tests/test_flow.py on real reports (good, missing port, no clock); flow rows, CI run of
-       CI_COMMIT: FLOW_FIGS.
+       91e1e4e: setup and hold slack 17.29 and 0.373 ns at slow, 17.85 and 0.128 ns at fast.
    * - F6
      - serious
      - The datasheet named a commit that is not in the history, and the exposure page a commit with
        uncommitted changes.
      - Each datasheet run and ``make exposure`` refuse a dirty tree and record the commit they ran on.
      - tests/test_datasheet_runs.py and tests/test_exposure.py; doc/datasheet.rst and
-       doc/datasheet_exposure.rst from the runs on DATASHEET_COMMIT.
+       doc/datasheet_exposure.rst from the runs on 91e1e4e.
    * - F7
      - minor
      - This document said that no block was drawn, and R3 that the mismatch row was not built.
@@ -320,7 +320,7 @@ CI run covers the rows that CI judges.
        so a switch turns on through its PMOS first and its charge pushes the taps down; the
        comparator's enable switch sits below its output sink (design notes). What remains is the
        full supply across rail-to-rail gates, listed with each edge's height and duration.
-     - exposure bench on DATASHEET_COMMIT, doc/datasheet_exposure.rst: EXPOSURE_SUMMARY.
+     - exposure bench on 91e1e4e, doc/datasheet_exposure.rst: EXPOSURE_SUMMARY.
    * - F14
      - serious
      - A sampling ADC's capacitor on the outputs becomes part of C3 while it tracks (review V1).

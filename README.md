@@ -27,43 +27,46 @@ body effect and fit a 3.0 V supply at -40 C.
 
 The filter core is the extracted layout (capacitance only, `make pex`); every other block is its
 schematic with estimated wire loads between blocks. The figures come from one run of `.ci/run` on a
-clean clone (commit 3dfa4fb, `signoff run signoff/gemsaf.toml`), in the 1 MHz band unless the row
-names another. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and
-capacitors wcs) and fast (ff, 3.6 V, 85 C, bcs).
+clean clone with an empty HOME (commit 91e1e4e, `signoff run signoff/gemsaf.toml`: SIGNOFF PASS, 31
+of 31 rows and 3 of 3 faults), in the 1 MHz band unless the row names another. The corners are
+typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors wcs) and fast (ff,
+3.6 V, 85 C, bcs).
 
 | Figure | Specification | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| Cutoff error after calibration | within ±5% | +0.63% | -2.57% | +0.19% | cal |
+| Cutoff error after calibration | within ±5% | +0.63% | -1.36% | +0.19% | cal |
 | Cutoff error at the start code (reported) | | +4.83% | +12.94% | +0.78% | cal |
-| Code found | | 28 | 19 | 31 | cal |
+| Code found | | 28 | 20 | 31 | cal |
 | Clock cycles from reset release to DONE | at most 256 | 255 | 255 | 255 | cal |
-| Input noise, 10 kHz to 1 MHz | at most 250 uVrms | 89.5 uVrms | 77.2 uVrms | 104.2 uVrms | noise |
-| HD3, 300 mVpp differential at 200 kHz | at most -45 dBc | -59.3 dBc | -54.3 dBc | -63.1 dBc | hd3 |
-| Attenuation at 5 MHz | at least 35 dB | 42.0 dB | 42.3 dB | 42.7 dB | cal |
+| Input noise, 10 kHz to 1 MHz | at most 250 uVrms | 89.5 uVrms | 76.3 uVrms | 104.2 uVrms | noise |
+| HD3, 300 mVpp differential at 200 kHz | at most -45 dBc | -59.3 dBc | -54.8 dBc | -63.1 dBc | hd3 |
+| Attenuation at 5 MHz | at least 35 dB | 42.0 dB | 41.9 dB | 42.7 dB | cal |
 | Passband peaking | at most 1 dB | 0.000 dB | 0.031 dB | 0.000 dB | cal |
 | VDDA current, 5 MHz band, comparator off | at most 60 uA at typical | 20.9 uA | | | idd |
 | Cutoff error after calibration, 5 MHz band | within ±5% | -0.45% | -0.71% | +0.47% | idd |
-| Late ringing over peak, every band, codes 0 and 63 | at most 0.01 | 3.1e-6 | 2.1e-6 | 4.9e-6 | impulse |
-| Tuning DAC loop phase margin | at least 45 deg | 59.6 deg | 61.6 deg | 57.1 deg | dac_loop |
+| Late ringing over peak, every band, codes 0 and 63 | at most 0.01 | 3.3e-6 | 2.0e-6 | 3.0e-5 | impulse |
+| Tuning DAC loop phase margin | at least 45 deg | 59.6 deg | 61.6 deg | 57.2 deg | dac_loop |
 | Overload recovery, 1 V for 2 us, codes 0 and 63 | at most 20 periods | 4.75 | 5.33 | 4.24 | overload |
-| Calibrated error with mismatch, 20 samples at typical | within ±6% | -1.66% to +1.34% | | | cal |
-| Offset of core plus comparator before trim, 20 samples | within the trim's ±22 mV | -9.3 to +9.9 mV | | | offset_sample |
-| Model against the extracted core | within ±3% | -1.13% | -1.30% | -1.01% | model |
-| Calibrated error on the model, 20 mismatch samples | within ±6% | -0.20% to +2.63% | | | mismatch |
+| Reset hold needed, worst band (project row) | at most 3 us | 1.23 us | 2.15 us | 0.59 us | startup |
+| Reset hold needed, 20 mismatch samples at slow (project row) | at most 3 us | | 2.06 to 2.23 us | | startup |
+| Calibrated error with mismatch, 20 samples at typical | within ±6% | -1.67% to +0.44% | | | cal |
+| Offset of core plus comparator before trim, 20 samples | within the trim's ±22 mV | -10.5 to +16.6 mV | | | offset_sample |
+| Model against the extracted core | within ±3% | -1.13% | -1.26% | -0.89% | model |
+| Calibrated error on the model, 20 mismatch samples | within ±6% | +0.59% to +2.51% | | | mismatch |
 | Logic bench failures around the model, every band | 0 | 0 | | | logic |
 | Outputs unknown after reset, Icarus, every band | 0 | 0 | | | reset |
 | Logic routing violations, stock OpenROAD flow | 0 | 0 | | | flow |
 | Logic setup / hold slack at 16 MHz, 5% derate | at least 0 ns | | 17.29 / 0.373 ns | 17.85 / 0.128 ns | flow |
 
 The crossings kept as rows calibrate at ss, 3.0 V, 85 C (code 54, -0.55% in the 1 MHz band; +2.21%
-in the 5 MHz band) and at ff, 3.6 V, -40 C (code 5, +1.14%; -1.54%). The stretch row (±2%) is met at
-typical and fast and missed at slow (-2.57%), where the search ends one code low at a coarse part of
-the range. The other crossings, run once outside CI, are in doc/design_review.rst. The model,
+in the 5 MHz band) and at ff, 3.6 V, -40 C (code 4, -0.66%; -3.12% at code 1 in the 5 MHz band).
+The stretch row (±2%) is met at every corner. The other crossings, run once outside CI before the
+level shifters and the comparator's enable were changed, are in doc/design_review.rst. The model,
 mismatch, logic, reset and flow rows are part of the same CI run; the model and mismatch rows take
 their parameters from block simulations of the extracted core and the schematics of the other
 blocks. The late-ringing figures sit at the level of the simulator's numerical noise and differ between
-runs of the same circuits (at most 2.5e-5 in the CI run of 18fb1f5). The datasheet, doc/datasheet.rst,
-gives every band at every corner.
+runs of the same circuits (from 4.9e-6 to 3.0e-5 at fast in the CI runs of 3dfa4fb, 61c40c6 and
+91e1e4e). The datasheet, doc/datasheet.rst, gives every band at every corner.
 
 ## Using the IP
 
@@ -101,10 +104,10 @@ clock cycles (1.25 us) after the release in the 1 MHz and 5 MHz bands, 76 cycles
 and 524 in the 100 kHz band. The startup bench runs the whole circuit from a 1 us supply ramp with
 the logic in reset and takes the time until the tail current and the output common mode stay within
 1% of their final values. Less the band's window, that is the hold the band needs, and it is longest
-in the 1 MHz band at the slow corner: 2.15 us, and 2.07 to 2.20 us over 20 mismatch samples there
-(rows startup_hold and startup_hold_mismatch, schematic blocks with the extracted core, commit
-2aa4d27). The 3 us hold leaves 0.80 us of margin, and every whole-circuit bench releases reset 3 us
-after its supply ramp. BAND must not change between reset release and DONE.
+in the 1 MHz band at the slow corner: 2.15 us, and 2.06 to 2.23 us over 20 mismatch samples there
+(rows startup_hold and startup_hold_mismatch, schematic blocks with the extracted core, CI run of
+91e1e4e). The 3 us hold leaves 0.77 us of margin over the worst sample, and every whole-circuit
+bench releases reset 3 us after its supply ramp. BAND must not change between reset release and DONE.
 
 | BAND[1:0] | Band | Cycles to DONE |
 |---|---|---|
