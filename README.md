@@ -217,3 +217,7 @@ doc/model_sweep.rst, a tracked file, so commit or restore that file after a run.
 `signoff/pending`, which CI prints, holds what signoff cannot check: its LVS reader does not know the
 kit's isolbox, so the core's LVS stands as a 'tool:' row and `make lvs-core`, the kit's KLayout deck
 with the isolbox ring joined to NWell, stands in for it.
+
+It also holds the project's own row on CI time: `.ci/run` aims at 30 minutes on 8 cores, and its
+run of 91e1e4e took 2,025 s (14,181 s of CPU), so it misses that aim by about 225 s. The calibration
+transients are most of that time (doc/design_notes.rst, "CI time after the repairs").
