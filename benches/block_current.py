@@ -125,7 +125,7 @@ def check_sum(blocks, total):
 def main():
     corner = spice.corner()
     folder = corner["dir"]
-    band = idd.BAND
+    band = int(idd.DEFAULT_BAND)
     print("block current bench: %s corner, %s band, the idd bench's calibration with ammeters"
           % (corner["corner"], gb.BANDS[band][0]), flush=True)
     views = gb.say_views(corner)
