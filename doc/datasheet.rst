@@ -351,12 +351,8 @@ comparator powered down.
 
 The noise bench's band reaches ten times this band's cutoff, where the input-referred density rises
 with the filter's loss; the first noise row integrates the density that the same runs wrote
-(input_noise.txt) up to the band's cutoff. The calibration of this band sits low: -4.56% at slow,
-0 C is within the specification's 5% but with the least margin of any band. The noise, hd3 and idd
-runs calibrated on their own and found the same codes as the cal runs. The first hd3 run at typical
-(hd3_typical_27C_100KHZ, tree of 18fb1f5) stopped 0.49 us into its tone deck's supply ramp with a
-time step too small at a core isolbox diode; the figure above is its rerun with the 2 ns step, read
-from that run's printout (code 25, tone_hz=20000, hd3_dbc=-53.36).
+(input_noise.txt) up to the band's cutoff. The noise, hd3 and idd runs calibrated on their own
+(codes NOTE100K).
 
 .. list-table:: 500 kHz band
    :header-rows: 1
@@ -529,13 +525,12 @@ comes from the idd runs of the datasheet, which found the CI run's codes.
      - idd, extracted core
 
 The noise bench's band covers only the lowest fifth of this band, because its .noise sweep ends at
-1 MHz. The idd runs calibrated on their own, found code 24 at every corner, and gave the same
-cutoff errors as the cal runs. The specification allows at most 60 uA from VDDA in this band at
-typical. At slow (ss, 3.0 V, -40 C) a 300 mVpp tone at a fifth of this band's cutoff gives only
--32.7 dBc of HD3: the tail's lowest VDS is 0.38 V there (0.91 V at typical), and the ladder's nodes
-swing into it. No row of the specification binds distortion in this band. On the model, HD3 falls
-by about 12 dB for each halving of the amplitude (doc/model_sweep.rst); no transistor run at a
-smaller amplitude was made in this band.
+1 MHz. The idd runs calibrated on their own (codes NOTE5MIDD) and the specification allows at most
+60 uA from VDDA in this band at typical. The hd3 runs start their 1 MHz tone when the logic would
+start its offset trim, after the start-up, and their fundamental was steady across the measured
+periods. An earlier hd3 bench started the tone at 3 us, while the tail current was still arriving
+at the slow corner, and gave -32.7 dBc there; that figure was the bench's, not the core's. No row
+of the specification binds distortion in this band.
 
 .. figure:: datasheet_response.png
 

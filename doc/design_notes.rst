@@ -576,3 +576,11 @@ ngspice writes that unbuffered: a note on the trim source landed in the middle o
 threshold ... mV". The runner now keeps the error output in a file of its own and appends it after
 the standard output, and a test feeds it such a split line. No figure was read wrongly, because a
 split line fails the parse.
+
+Supply current by block
+-----------------------
+
+``make exposure`` stopped at its block_current run on 91e1e4e: the bench still read the idd bench's
+band from a constant that went when idd learned to run in any band, and no CI row runs it. It now
+takes the idd bench's default band, the 5 MHz band, and the page was made on 0909ff3.
+

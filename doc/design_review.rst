@@ -270,8 +270,8 @@ of commit 91e1e4e on a clean clone (SIGNOFF PASS).
      - The datasheet named a commit that is not in the history, and the exposure page a commit with
        uncommitted changes.
      - Each datasheet run and ``make exposure`` refuse a dirty tree and record the commit they ran on.
-     - tests/test_datasheet_runs.py and tests/test_exposure.py; doc/datasheet.rst and
-       doc/datasheet_exposure.rst from the runs on 91e1e4e.
+     - tests/test_datasheet_runs.py and tests/test_exposure.py; doc/datasheet.rst from the runs on
+       91e1e4e, and doc/datasheet_exposure.rst from ``make exposure`` on 0909ff3.
    * - F7
      - minor
      - This document said that no block was drawn, and R3 that the mismatch row was not built.
@@ -320,7 +320,7 @@ of commit 91e1e4e on a clean clone (SIGNOFF PASS).
        so a switch turns on through its PMOS first and its charge pushes the taps down; the
        comparator's enable switch sits below its output sink (design notes). What remains is the
        full supply across rail-to-rail gates, listed with each edge's height and duration.
-     - exposure bench on 91e1e4e, doc/datasheet_exposure.rst: EXPOSURE_SUMMARY.
+     - exposure bench on 0909ff3, doc/datasheet_exposure.rst: EXPOSURE_SUMMARY.
    * - F14
      - serious
      - A sampling ADC's capacitor on the outputs becomes part of C3 while it tracks (review V1).
