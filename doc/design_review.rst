@@ -102,7 +102,9 @@ Findings
        swing gate to source or drain, while the core and the bias stay near 2 V. The edges above
        VDDA are removed where the circuit allows it (F13), and the datasheet lists every exposed
        device with its highest edge above VDDA and that edge's duration.
-     - exposure bench (make exposure), doc/datasheet_exposure.rst: EXPOSURE_SUMMARY.
+     - exposure bench (make exposure), doc/datasheet_exposure.rst: at 3.6 V, 318 of 444 hv devices at ff, 85 C and 301 at
+       ss, -40 C exceed 3.3 V (281 and 275 with held values alone), at most 3.69 V against 4.08 V
+       before.
    * - R10
      - minor
      - .ac and .noise recompute the operating point, where d_cosim sits at reset; three calibrating
@@ -320,7 +322,9 @@ of commit 91e1e4e on a clean clone (SIGNOFF PASS).
        so a switch turns on through its PMOS first and its charge pushes the taps down; the
        comparator's enable switch sits below its output sink (design notes). What remains is the
        full supply across rail-to-rail gates, listed with each edge's height and duration.
-     - exposure bench on 0909ff3, doc/datasheet_exposure.rst: EXPOSURE_SUMMARY.
+     - exposure bench on 0909ff3, doc/datasheet_exposure.rst: at 3.6 V, 318 of 444 hv devices at ff, 85 C and 301 at
+       ss, -40 C exceed 3.3 V (281 and 275 with held values alone), at most 3.69 V against 4.08 V
+       before.
    * - F14
      - serious
      - A sampling ADC's capacitor on the outputs becomes part of C3 while it tracks (review V1).
