@@ -344,15 +344,15 @@ comparator powered down.
      - -57.9 dBc
      - hd3, extracted core
    * - VDDA current, comparator off
-     - 9.28 uA
-     - 9.36 uA
-     - 9.22 uA
+     - 9.35 uA
+     - 9.43 uA
+     - 9.29 uA
      - idd, extracted core
 
 The noise bench's band reaches ten times this band's cutoff, where the input-referred density rises
 with the filter's loss; the first noise row integrates the density that the same runs wrote
 (input_noise.txt) up to the band's cutoff. The noise, hd3 and idd runs calibrated on their own
-(codes NOTE100K).
+and found the cal runs' codes (25, 25 and 28).
 
 .. list-table:: 500 kHz band
    :header-rows: 1
@@ -364,49 +364,49 @@ with the filter's loss; the first noise row integrates the density that the same
      - Fast, 85 C
      - Run and view
    * - Calibrated cutoff
-     - 494.4 kHz
-     - 480.0 kHz
-     - 497.8 kHz
+     - 494.38 kHz
+     - 487.50 kHz
+     - 497.84 kHz
      - cal, extracted core
    * - Cutoff error
      - -1.12%
-     - -3.99%
+     - -2.50%
      - -0.43%
      - cal, extracted core
    * - Code found
      - 26
-     - 16
+     - 17
      - 31
      - cal, extracted core
    * - Cutoff error at the start code 32
      - +6.04%
-     - +18.0%
+     - +18.00%
      - +0.19%
      - cal, extracted core
    * - Attenuation at 2.5 MHz
      - 42.4 dB
-     - 42.6 dB
+     - 42.2 dB
      - 42.9 dB
      - cal, extracted core
    * - Input noise, 10 kHz to 1 MHz
      - 301.4 uVrms
-     - 264.2 uVrms
-     - 350.9 uVrms
+     - 255.0 uVrms
+     - 350.8 uVrms
      - noise, extracted core
    * - Input noise, 10 kHz to 500 kHz
      - 89.7 uVrms
-     - 76.9 uVrms
+     - 75.8 uVrms
      - 103.5 uVrms
      - noise, extracted core
    * - HD3, 300 mVpp at 100 kHz
      - -56.1 dBc
-     - -50.7 dBc
+     - -51.2 dBc
      - -60.7 dBc
      - hd3, extracted core
    * - VDDA current, comparator off
+     - 10.77 uA
      - 10.70 uA
-     - 10.61 uA
-     - 10.76 uA
+     - 10.83 uA
      - idd, extracted core
 
 The noise bench's band reaches twice this band's cutoff, where the input-referred density rises
@@ -464,9 +464,9 @@ found the same codes as the cal runs.
      - -63.1 dBc
      - hd3, extracted core
    * - VDDA current, comparator off
-     - IDD1T
-     - IDD1S
-     - IDD1F
+     - 12.97 uA
+     - 12.66 uA
+     - 13.08 uA
      - idd, extracted core (datasheet run)
 
 The specification's limits apply in this band: the cutoff error within ±5%, at most 250 uVrms of
@@ -514,18 +514,19 @@ comes from the idd runs of the datasheet, which found the CI run's codes.
      - 47.8 uVrms
      - noise, extracted core
    * - HD3, 300 mVpp at 1 MHz
-     - -73.2 dBc
-     - -32.7 dBc
+     - -73.6 dBc
+     - -70.9 dBc
      - -80.5 dBc
      - hd3, extracted core
    * - VDDA current, comparator off
-     - 20.87 uA
-     - 20.81 uA
      - 20.93 uA
+     - 20.88 uA
+     - 20.99 uA
      - idd, extracted core
 
 The noise bench's band covers only the lowest fifth of this band, because its .noise sweep ends at
-1 MHz. The idd runs calibrated on their own (codes NOTE5MIDD) and the specification allows at most
+1 MHz. The idd runs calibrated on their own and found code 24 at every corner, as the cal runs did. The
+specification allows at most
 60 uA from VDDA in this band at typical. The hd3 runs start their 1 MHz tone when the logic would
 start its offset trim, after the start-up, and their fundamental was steady across the measured
 periods. An earlier hd3 bench started the tone at 3 us, while the tail current was still arriving
@@ -550,16 +551,16 @@ source resistance of 1 kOhm per pin is included.
 
 ngspice devices make no noise in a transient, so the calibration runs leave out the noise on each
 search decision. Its effect is estimated from .noise. A .noise run of the IP held in a search trial
-(divider, tap switches and comparator on, STEP high, code 28 and trim 30 as found by
+(divider, tap switches and comparator on, STEP high, code 28 and trim 29 as found by
 cal_typical_27C_1MHZ with the half-LSB cell off as during the trials, operating point started from
 the end of that run's calibration record) gives 132 uVrms of differential output noise from 10 kHz
 to 100 MHz. The filter's roll-off bounds it, so it grows by only 1.5% from 20 MHz (130 uVrms) to
-100 MHz, and a comparator with a narrower bandwidth sees less. Against the 58.9 mV differential
+100 MHz, and a comparator with a narrower bandwidth sees less. Against the 59.0 mV differential
 output step of a trial, and with a cutoff error of 1.26 times a threshold error expressed as a
 fraction of the step, this is 0.28% of cutoff (one sigma) on each decision, at typical in the
 1 MHz band. The comparator's own noise is not included. The run is
 run/datasheet/decision_noise_typical_27C_1MHZ, made by ``python3 scripts/datasheet_runs.py run``
-on the tree of commit 31483c2 on 2026-12-23, whose circuits and bench code are those of bb8c368.
+on a clean tree of commit 91e1e4e on 2026-12-24, which recorded that commit beside it.
 
 .. include:: datasheet_exposure.rst
 
