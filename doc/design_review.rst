@@ -102,7 +102,7 @@ Findings
        swing gate to source or drain, while the core and the bias stay near 2 V. The edges above
        VDDA are removed where the circuit allows it (F13), and the datasheet lists every exposed
        device with its highest edge above VDDA and that edge's duration.
-     - exposure bench (make exposure), doc/datasheet_exposure.rst: at 3.6 V, 318 of 444 hv devices at ff, 85 C and 301 at
+     - exposure bench on 0909ff3 (``make exposure``; its page is pending): at 3.6 V, 318 of 444 hv devices at ff, 85 C and 301 at
        ss, -40 C exceed 3.3 V (281 and 275 with held values alone), at most 3.69 V against 4.08 V
        before.
    * - R10
@@ -273,7 +273,8 @@ of commit 91e1e4e on a clean clone (SIGNOFF PASS).
        uncommitted changes.
      - Each datasheet run and ``make exposure`` refuse a dirty tree and record the commit they ran on.
      - tests/test_datasheet_runs.py and tests/test_exposure.py; doc/datasheet.rst from the runs on
-       91e1e4e, and doc/datasheet_exposure.rst from ``make exposure`` on 0909ff3.
+       91e1e4e. doc/datasheet_exposure.rst is not rewritten yet: the block_current run of ``make
+       exposure`` on 0909ff3 timed out on a loaded machine (pending row datasheet:exposure).
    * - F7
      - minor
      - This document said that no block was drawn, and R3 that the mismatch row was not built.
@@ -322,7 +323,7 @@ of commit 91e1e4e on a clean clone (SIGNOFF PASS).
        so a switch turns on through its PMOS first and its charge pushes the taps down; the
        comparator's enable switch sits below its output sink (design notes). What remains is the
        full supply across rail-to-rail gates, listed with each edge's height and duration.
-     - exposure bench on 0909ff3, doc/datasheet_exposure.rst: at 3.6 V, 318 of 444 hv devices at ff, 85 C and 301 at
+     - exposure bench on 0909ff3 (the runs of ``make exposure``, whose page is pending): at 3.6 V, 318 of 444 hv devices at ff, 85 C and 301 at
        ss, -40 C exceed 3.3 V (281 and 275 with held values alone), at most 3.69 V against 4.08 V
        before.
    * - F14

@@ -94,7 +94,8 @@ and a 200 kHz tone sampled at 2.5 MHz is off the unloaded output by up to 63.4 m
 amplitude (typical, commit 6d270d5, extracted core).
 
 At a 3.6 V supply the switches, level shifters and inverters on VDDA carry the full supply between
-gate and channel, above the 3.3 V rating of hv gates, and at most 3.69 V at their switching edges;
+gate and channel, above the 3.3 V rating of hv gates, and at most 3.69 V at their switching edges
+(exposure runs of 0909ff3; the page below still holds the runs before the level shifters changed);
 doc/datasheet_exposure.rst lists every such device and the supply current of each block (`make
 exposure`).
 
