@@ -21,18 +21,26 @@ GROUPS = {"bias": "bias", "tune_dac": "tune_dac", "core": "core", "divider": "di
           "level_up": "level_shifters", "level_down": "level_shifters"}
 VLOGIC_METER = "vlogic_ip"
 SUM_TOLERANCE_PCT = 1.0
+# Each meter is a 1 mOhm resistor, not a zero-volt source. ngspice asks a source's branch current
+# to settle to abstol (1 pA) plus reltol between Newton iterations, which a block that draws next
+# to nothing does not meet on the supply ramp, and the calibration then crawls. A resistor's current
+# comes from its node voltages, which converge as in the idd bench; its drop peaks near 2 uV, when
+# the level shifters switch.
+METER_OHM = 1e-3
 
 
-def metered_top(text):
-    """A copy of the analog top level with a zero-volt ammeter in every block's VDDA pin.
+def metered_top(text, circuits=TOP.parent):
+    """A copy of the analog top level with a meter resistor in every block's VDDA pin.
 
-    The level shifters' VLOGIC pins share one more ammeter. Every instance that names vdd must
-    belong to a group, and no vdd may remain outside the meters.
+    The level shifters' VLOGIC pins share one more meter. A block on vdd that GROUPS does not name
+    is metered alone, under its cell's name, when circuits holds its file. No vdd may remain outside
+    the meters. Returns the text, the groups in netlist order and the groups that GROUPS lacked.
     """
     lines = text.splitlines()
     if lines and lines[0].startswith("*"):
         lines = lines[1:]
     groups = []
+    new_groups = []
     body = []
     inside = False
     level_shifters_on_vlogic = 0
@@ -45,20 +53,25 @@ def metered_top(text):
             body.append(line)
             continue
         if words and words[0].lower() == ".ends":
-            meters = ["", "* supply ammeters"]
-            meters += ["Vmeter_%s vdd vdd_%s 0" % (group, group) for group in groups]
-            meters.append("Vmeter_%s vlogic %s 0" % (VLOGIC_METER, VLOGIC_METER))
+            meters = ["", "* supply meters"]
+            meters += ["Rmeter_%s vdd vdd_%s %g" % (group, group, METER_OHM) for group in groups]
+            meters.append("Rmeter_%s vlogic %s %g" % (VLOGIC_METER, VLOGIC_METER, METER_OHM))
             body += meters + [line]
             inside = False
             continue
         if inside and words and words[0][0] in "Xx":
             cell = words[-1]
             if "vdd" in words[1:-1]:
-                if cell not in GROUPS:
-                    raise spice.SimulationError("instance %s of %s takes vdd and has no meter group" % (words[0], cell))
-                group = GROUPS[cell]
+                if cell in GROUPS:
+                    group = GROUPS[cell]
+                elif Path(circuits, cell + ".sp").exists() and cell not in (VLOGIC_METER, *GROUPS.values()):
+                    group = cell
+                else:
+                    raise spice.SimulationError("instance %s of %s takes vdd and is no block of %s" % (words[0], cell, circuits))
                 if group not in groups:
                     groups.append(group)
+                    if cell not in GROUPS:
+                        new_groups.append(group)
                 words = [("vdd_" + group) if word == "vdd" else word for word in words]
             if "vlogic" in words[1:-1]:
                 if cell not in ("level_up", "level_down"):
@@ -74,13 +87,14 @@ def metered_top(text):
         raise spice.SimulationError("no instance of %s in the analog top level" % ", ".join(missing))
     if not level_shifters_on_vlogic:
         raise spice.SimulationError("no level shifter takes vlogic in the analog top level")
-    header = ["* Gemsaf analog top with supply ammeters",
+    header = ["* Gemsaf analog top with supply meters",
               "* Written at run time by benches/block_current.py from circuits/gemsaf_analog.sp."]
-    return "\n".join(header + body) + "\n", groups
+    return "\n".join(header + body) + "\n", groups, new_groups
 
 
 def meter_vector(group):
-    return "i(v.xip.vmeter_%s)" % group
+    """The meter's current, positive into the block."""
+    return "@r.xip.rmeter_%s[i]" % group
 
 
 def metered_deck(corner, band, stop_us, groups):
@@ -131,10 +145,12 @@ def main():
     views = gb.say_views(corner)
 
     # metered copy of the top level
-    text, groups = metered_top(TOP.read_text())
+    text, groups, new_groups = metered_top(TOP.read_text())
     Path(folder).mkdir(parents=True, exist_ok=True)
     Path(folder, METERED_NAME).write_text(text)
-    print("metered: %s, and the level shifters' VLOGIC" % ", ".join(groups), flush=True)
+    print("metered through %g mOhm: %s, and the level shifters' VLOGIC" % (METER_OHM * 1e3, ", ".join(groups)), flush=True)
+    for group in new_groups:
+        print("metered: %s is in no group of this bench and is metered alone" % group, flush=True)
 
     # search, then hold with the comparator powered down
     stop_us = gb.RESET_RELEASE_US + gb.CYCLES_TO_DONE[band] * gb.CLOCK_NS / 1000 + idd.QUIET_STOP_US
@@ -155,7 +171,7 @@ def main():
     block_sum, error = check_sum(blocks, vdda)
 
     result = {"corner": corner["corner"], "corner_name": "%s, %g V, %g C" % (os.environ.get("SIGNOFF_PROCESS", corner["corner"]), corner["vdd"], corner["temp"]),
-              "views": views, "band": band, "code": found["code"], "half": found["half"],
+              "views": views, "band": band, "code": found["code"], "half": found["half"], "meter_ohm": METER_OHM,
               "window_us": [idd.QUIET_START_US, idd.QUIET_STOP_US],
               "blocks_ua": {group: value * 1e6 for group, value in blocks.items()}, "sum_ua": block_sum * 1e6,
               "vdda_ua": vdda * 1e6, "sum_error_pct": error, "vlogic_ip_ua": means[VLOGIC_METER] * 1e6,

@@ -26,9 +26,20 @@ xdrive_p a_down stim_hv vdd vdd sg13_hv_pmos w=1.5u l=0.45u ng=1
 xdown a_down y_down vlogic vdd_down 0 level_down
 xload y_load y_down vlogic 0 sg13g2_buf_2
 
+* level_up with VLOGIC off: VDDA ramped, the input from an unpowered kit buffer
+vsupply_va vdd_va 0 pwl(0 0 20n {vdd})
+xdrive_va a_va 0 0 0 sg13g2_buf_2
+xup_va a_va y_va y_va_b 0 vdd_va 0 level_up
+
+* level_up with VDDA off: VLOGIC ramped, the input low
+vlogic_vd vlogic_vd 0 pwl(0 0 20n {vlogic})
+vmeas_vd vdd_vd 0 0
+xdrive_vd a_vd 0 vlogic_vd 0 sg13g2_buf_2
+xup_vd a_vd y_vd y_vd_b vlogic_vd vdd_vd 0 level_up
+
 .control
 set num_threads=1
-save a_up y_up y_up_b a_down y_down vdd vlogic i(vmeas_up) i(vmeas_down) i(vmeas_upl)
+save a_up y_up y_up_b a_down y_down vdd vlogic i(vmeas_up) i(vmeas_down) i(vmeas_upl) y_va y_va_b i(vsupply_va) i(vmeas_vd)
 tran 5p 100n
 let half_low = v(vlogic)[0]/2
 let half_high = v(vdd)[0]/2
@@ -45,6 +56,10 @@ meas tran t_dy_fall when v(y_down) = $&half_low fall=1 > /dev/null
 meas tran i_up avg i(vmeas_up) from=80n to=99n > /dev/null
 meas tran i_upl avg i(vmeas_upl) from=80n to=99n > /dev/null
 meas tran i_down avg i(vmeas_down) from=80n to=99n > /dev/null
+meas tran i_va avg i(vsupply_va) from=80n to=99n > /dev/null
+meas tran y_va_v avg v(y_va) from=80n to=99n > /dev/null
+meas tran y_va_b_v avg v(y_va_b) from=80n to=99n > /dev/null
+meas tran i_vd avg i(vmeas_vd) from=80n to=99n > /dev/null
 
 let up_rise_ns = 1e9*(t_y_rise - t_a_rise)
 let up_fall_ns = 1e9*(t_y_fall - t_a_fall)
@@ -54,6 +69,8 @@ let down_rise_ns = 1e9*(t_dy_rise - t_d_rise)
 let down_fall_ns = 1e9*(t_dy_fall - t_d_fall)
 let up_idd_na = 1e9*(i_up + i_upl)
 let down_idd_na = 1e9*i_down
+let up_vlogic_off_na = -1e9*i_va
+let up_vdda_off_na = 1e9*i_vd
 echo up_rise_ns = $&up_rise_ns
 echo up_fall_ns = $&up_fall_ns
 echo upb_fall_ns = $&upb_fall_ns
@@ -62,5 +79,9 @@ echo down_rise_ns = $&down_rise_ns
 echo down_fall_ns = $&down_fall_ns
 echo up_idd_na = $&up_idd_na
 echo down_idd_na = $&down_idd_na
+echo up_vlogic_off_na = $&up_vlogic_off_na
+echo up_vlogic_off_y_v = $&y_va_v
+echo up_vlogic_off_y_b_v = $&y_va_b_v
+echo up_vdda_off_na = $&up_vdda_off_na
 .endc
 .end

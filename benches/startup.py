@@ -34,7 +34,7 @@ def analysis(band):
     return f"""
 .control
 save {vectors}
-tran {STEP_NS:g}n {STOP_US[band]:g}u 0 {STEP_NS:g}n
+tran {STEP_NS:g}n {STOP_US[band]:g}u 0 {gb.MAX_STEP_NS:g}n
 wrdata startup.txt {vectors}
 rusage time
 .endc

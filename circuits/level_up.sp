@@ -7,11 +7,11 @@ xinvn a_b a vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ; drive of a kit inverter,
 xinvp a_b a vlogic vlogic sg13_lv_pmos w=1.12u l=0.13u ng=1 ; as xinvn
 
 * Pull-downs
-* Both pull-downs hold their gates on vlogic and are switched at their sources, so no gate edge
-* couples into a latch node. With the first gate on a, each edge pushed its latch node 0.44 V
-* below VSS or 0.19 V above VDDA, beyond the hv gate rating at 3.6 V.
-xpdn n1 vlogic a_b vss sg13_hv_nmos w=6u l=0.45u ng=1 ; 150 uA at VGS 1.08 V (ss, -40 C), three times the latch PMOS at VSG 3.6 V
-xpdp n2 vlogic a vss sg13_hv_nmos w=6u l=0.45u ng=1 ; as xpdn
+* Both pull-downs hold their gates on the gate line at vlogic and are switched at their sources, so
+* no gate edge couples into a latch node. With the first gate on a, each edge pushed its latch node
+* 0.44 V below VSS or 0.19 V above VDDA, beyond the hv gate rating at 3.6 V.
+xpdn n1 pulldown_gate a_b vss sg13_hv_nmos w=6u l=0.45u ng=1 ; 150 uA at VGS 1.08 V (ss, -40 C), three times the latch PMOS at VSG 3.6 V
+xpdp n2 pulldown_gate a vss sg13_hv_nmos w=6u l=0.45u ng=1 ; as xpdn
 
 * Cross-coupled latch
 xlatch1 n1 n2 vdd vdd sg13_hv_pmos w=0.4u l=1u ng=1 ; weak so that the pull-downs win at vlogic 1.08 V
@@ -30,5 +30,19 @@ xb2n b2 n2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; as xb1n
 xb2p b2 n2 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; as xb1p
 xyn y b2 vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ; as xybn
 xyp y b2 vdd vdd sg13_hv_pmos w=4u l=0.45u ng=2 ; as xybp
+
+* Rest state without VLOGIC
+* xkeep ties n2 to the input while y_b is high. With VLOGIC off the input sits at 0 V and both
+* pull-downs are off, so the latch settles with y low and y_b high, which turns on nothing in the IP.
+* The latch has no NMOS of its own, and without xkeep both nodes rose with VDDA and one was left
+* floating mid-rail, with both output inverters of every shifter conducting.
+xkeep n2 y_b a vss sg13_hv_nmos w=0.3u l=3u ng=1 ; precharges n2 to vlogic on a rising input, then holds it against xlatch2 until y_b falls; 3 um balances the two within 0.07 ns of up_rise at every corner
+
+* Gate line
+* xpass gives the pull-down gates vlogic only while VDDA is up. With the gates on vlogic and VDDA
+* off, the pull-down on the high input charged its latch node to a diode drop above the unpowered
+* n-well of the latch PMOS, 2.35 uA from VLOGIC into VDDA per shifter at the fast corner.
+xpass vlogic vdd pulldown_gate vss sg13_hv_nmos w=4u l=0.45u ng=1 ; keeps the line's bounce at an input edge to 0.11 V (0.18 V at 2 um), so the latch nodes stay within the old edges
+xleak pulldown_gate vss vss vss sg13_hv_nmos w=8u l=0.45u ng=1 ; off, twice the width of xpass, so its leakage holds the line near VSS while VDDA is off
 
 .ends level_up

@@ -98,7 +98,8 @@ xlowoff low band_sel3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; holds the extra f
 * kick joins it until a replica of the line follower, which sees the reference drain without the
 * line's lag, brings the sense device within a few nUT of the unit line's point. The sense then
 * pulls kickgate low, which cuts the kick and the replica's sink together, and the replica's source
-* floats up and keeps the sense on, so the path cannot kick again. Only the pull-up's 70 nA remains.
+* floats up and keeps the sense on, so the path cannot kick again while the supply holds. Only the
+* pull-up's 70 nA remains.
 xkicksrc kicktop pref vdd vdd sg13_hv_pmos w=12u l=2u ng=2 ; 3.5 uA, three times the W/L of xpref, short to load pref lightly
 xkick kicktop kickgate udrain vss sg13_hv_nmos w=2u l=1u ng=1 ; switch, off with its gate at VSS
 xkickpull kickgate pref vdd vdd sg13_hv_pmos w=1u l=8u ng=1 ; 62 nA pull-up by ratio, the only current left once started
@@ -106,5 +107,13 @@ xkicksense kickgate replica vss vss sg13_hv_nmos w=16u l=8u ng=16 ; twice the W/
 xreplica vdd udrain replica vss sg13_hv_nmos w=1u l=1u ng=1 ; xhelp at a quarter of its width, for the line's voltage without its load
 xrepswitch replica kickgate repsink vss sg13_hv_nmos w=1u l=1u ng=1 ; cuts the replica's sink with the kick
 xrepsink repsink nref vss vss sg13_hv_nmos w=1.5u l=6u ng=1 ; 0.25 uA, a fifth of the line density, so the replica reads high and the kick stops short
+
+* re-arm after an outage
+* The replica keeps its charge through a supply outage or dip, so two diodes empty it into udrain,
+* which falls during an outage, and into the unit line, which the line sink empties when the supply
+* returns. Both stay off while the supply holds, with the replica below udrain and 0.2 to 0.3 V
+* above the line.
+xrearmdrain replica replica udrain vss sg13_hv_nmos w=4u l=1u ng=1 ; twice the W/L of the sense, which then carries half the diode's dying current
+xrearmline replica replica unit vss sg13_hv_nmos w=16u l=1u ng=1 ; eight times the W/L of the sense, so the kick returns within 0.5 us of the line emptying
 
 .ends tune_dac

@@ -584,3 +584,164 @@ Supply current by block
 band from a constant that went when idd learned to run in any band, and no CI row runs it. It now
 takes the idd bench's default band, the 5 MHz band, and the page was made on 0909ff3.
 
+Supply current by block, run time
+---------------------------------
+
+The block_current bench ran past its 20-minute limit at typical, while the idd bench's calibration
+of the same band takes about four minutes. Its deck differs from idd's only in the metered top
+level and the record: the options, stop time and solver (KLU) are the same. The zero-volt ammeters
+were the cause. ngspice asks each voltage source's branch current to settle between Newton
+iterations to within abstol (1 pA) plus reltol times the current, and a meter on a block that draws
+next to nothing, such as the bias block, whose VDDA pin reaches only a gate, can miss that on the
+supply ramp. Newton's loop then runs to its limit and the time step is cut again and again. With
+abstol raised to 1 nA the same deck ran about as fast as idd's, which confirmed the cause, but
+abstol also sets every capacitor's time-step control, so the bench does not use it.
+
+Each meter is now a 1 mOhm resistor, read as ``@r.xip.rmeter_GROUP[i]``. Its current comes from
+node voltages, which converge as in the idd bench, and its drop peaks near 2 uV when the level
+shifters switch. A block on VDDA that the bench's groups do not name is metered alone, under its
+cell's name, when circuits/ holds its file.
+
+The idd deck and the metered deck ran side by side, each on one thread; the zero-volt deck was
+stopped at 1.5 us.
+
+.. list-table:: Calibration decks at typical, 5 MHz band
+   :header-rows: 1
+
+   * - Deck
+     - To
+     - Time points
+     - Newton iterations
+     - CPU (s)
+   * - idd
+     - 13.22 us
+     - 17,432
+     - 50,296
+     - 243
+   * - block_current, zero-volt ammeters
+     - 1.5 us
+     - 3,464
+     - 104,251
+     - 414
+   * - block_current, 1 mOhm meters
+     - 13.22 us
+     - 17,437
+     - 50,348
+     - 234
+
+The bench now finds code 24 and 20.93 uA at VDDA, as the idd bench does, and the blocks add up to
+the VDDA current within 0.0001%.
+
+Start-up path after an outage
+-----------------------------
+
+The start-up kick did not come back after a power cycle. The replica node kept its charge on the
+sense device's gate through the outage, since its sink is switched off with the kick and its
+follower only pulls up, so the sense held kickgate low at the next power-up and udrain recharged
+from xploc's 0.5 uA alone. Two diode-connected devices in tune_dac now empty the replica:
+xrearmdrain into udrain, which the unit diode pulls to 0 V while the supply is off, and xrearmline
+into the unit line, which the line sink empties when the supply returns with udrain low. While the
+supply holds, the replica sits below udrain and 0.2 to 0.3 V above the line, so both stay off
+(0.1 nA at fast) and the kick stays stopped.
+
+You can repeat the figures on the startup bench's 1 MHz deck (code 32, logic in reset) with the
+PWL of Vdd, Vref_supply, Iref and Vlogic changed, measured by ``startup_figures`` from the instant
+the last supply is valid again. In the power cycle the supplies rise in 1 us, fall from 8 us in
+1 us, stay at 0 V for 20 us and rise again in 1 us; in the dip VDDA and the reference supply fall to
+1.5 V for 10 us with IREF on. The hold needed is the settling time less the 1.25 us start window.
+
+==========================================  ========  ============  ===========
+Case                                        Corner    Hold before   Hold after
+==========================================  ========  ============  ===========
+First power-up (startup bench)              slow      2.153 us      2.147 us
+First power-up (startup bench)              typical   1.226 us      1.206 us
+First power-up (startup bench)              fast      0.584 us      0.586 us
+Power cycle, 20 us at 0 V                   slow      5.7 us        1.663 us
+Power cycle, 20 us at 0 V                   typical   not run       0.693 us
+Power cycle, 20 us at 0 V                   fast      3.29 us       0.308 us
+Power cycle, 1 us at 0 V                    slow      not run       2.278 us
+VDDA dip to 1.5 V for 10 us                 slow      5.055 us      1.848 us
+VDDA dip to 1.5 V for 10 us                 typical   not run       -0.461 us
+VDDA dip to 1.5 V for 10 us                 fast      not run       -0.189 us
+IREF valid 5 us after VDDA                  slow      3.071 us      3.067 us
+IREF valid 20 us after VDDA                 slow      3.799 us      3.795 us
+==========================================  ========  ============  ===========
+
+At typical and fast a 1.5 V supply still holds udrain near its point, so the dip needs no kick and
+settles inside the start window. Every band stays within 3 us at every corner on the startup bench
+(worst 2.147 us at slow, 1.206 us at typical and 0.595 us at fast), the kick current after start-up
+stays below 1e-21 A, the DAC loop keeps 61.7, 59.6 and 57.2 degrees at slow, typical and fast, and
+tune_dac_dc gives the same figures as before at slow. A late IREF is not helped: with no tail current the
+output common mode drifts up, and its return, not the reference drain, sets the hold, which stays
+above 3 us until the on-chip reference removes the case.
+
+Level shifters with a supply missing
+------------------------------------
+
+level_up's latch is two PMOS with no NMOS of its own, and both pull-downs took their gates from
+VLOGIC. With VDDA up and VLOGIC at 0 V both pull-downs were off, both latch nodes rose with VDDA and
+one was left floating mid-rail, so both output inverters of every shifter conducted. With VLOGIC up
+and VDDA at 0 V, the pull-down on the high side of the input charged its latch node to a diode drop
+above the latch PMOS's n-well, which sits on VDDA: 2.35 uA per shifter at the fast corner.
+level_down and the kit buffers have no such path; the current into VDDA was 21 times that of one
+level_up.
+
+Three devices per shifter, placed after the old ones, fix both cases:
+
+=======  ===========  ===================================================================
+Device   Size         Role
+=======  ===========  ===================================================================
+xkeep    0.3 / 3 um   ties n2 to the input while y_b is high, so without VLOGIC the latch
+                      settles with y low and y_b high
+xpass    4 / 0.45 um  gives the pull-down gates vlogic only while VDDA is up
+xleak    8 / 0.45 um  off device that holds the gate line near VSS while VDDA is off
+=======  ===========  ===================================================================
+
+With every level_up output low, no code bit, band leg, trim bit, switch or comparator enable is on.
+The 10 uA that remain are the DAC's reference path (4.9 uA in its reference and summing diodes,
+4.1 uA in the line follower xhelp), 0.23 uA in the input followers and IREF's 1 uA. xkeep returns
+to the input rather than to VSS. A rising input then precharges n2 to VLOGIC through xkeep, which
+offsets the time that xkeep holds n2 against xlatch2 until y_b falls. Neither xkeep nor xleak
+conducts in a settled state. A shifter that loses VLOGIC after it has been set keeps its last state:
+its off pull-downs leak more than the latch PMOS. One shifter held y high with no through current
+for 100 ms after VLOGIC fell.
+
+You can repeat the whole-circuit figures on the startup bench's 1 MHz deck (``signoff sim
+signoff/gemsaf.toml startup --corner X --at band=2``) with its sources changed. For VLOGIC missing,
+set Vlogic, Vband1 and every logic output's source to 0 V; the VDDA current is what Vdd and
+Vref_supply deliver, averaged from 10 to 12 us. For VDDA missing, set Vdd, Vref_supply, Iref and
+the input pins to 0 V, and leave VLOGIC ramped with the logic in reset. The level_shift bench
+prints the same cases for one shifter as up_vlogic_off_na, up_vlogic_off_y_v, up_vlogic_off_y_b_v
+and up_vdda_off_na.
+
+===============================  ========  ========  ========  =====
+Whole circuit, 1 MHz band        Corner    Before    After     Limit
+===============================  ========  ========  ========  =====
+VDDA current, VLOGIC at 0 V      typical   1282 uA   10.12 uA  60 uA
+VDDA current, VLOGIC at 0 V      slow      2078 uA   10.29 uA  60 uA
+VDDA current, VLOGIC at 0 V      fast      1728 uA   10.05 uA  60 uA
+Current into VDDA, VDDA at 0 V   typical   8.44 uA   -4 pA     1 uA
+Current into VDDA, VDDA at 0 V   slow      0.086 uA  -3 pA     1 uA
+Current into VDDA, VDDA at 0 V   fast      49.41 uA  0.55 nA   1 uA
+===============================  ========  ========  ========  =====
+
+VLOGIC still supplies 0.27 uA at fast with VDDA at 0 V, all of it kit buffer leakage, as before.
+The delays move by at most 0.07 ns, and both outputs still fall ahead of their rising partners
+(level_shift, before to after):
+
+=======  ==============  ==============  ==============  ==============  ==============
+Corner   up_rise_ns      up_fall_ns      upb_fall_ns     upb_rise_ns     up_idd_na
+=======  ==============  ==============  ==============  ==============  ==============
+typical  0.871 to 0.909  0.380 to 0.383  0.477 to 0.495  0.828 to 0.839  0.154 to 0.162
+slow     1.170 to 1.115  0.534 to 0.541  0.744 to 0.742  1.028 to 1.043  0.109 to 0.116
+fast     0.765 to 0.827  0.332 to 0.334  0.392 to 0.407  0.746 to 0.757  1.78 to 1.85
+=======  ==============  ==============  ==============  ==============  ==============
+
+A 2 um xpass let the gate line jump 0.18 V at an input edge; at 4 um it jumps 0.11 V. The latch
+nodes now span -0.04 to 3.67 V at fast (-0.01 to 3.69 V before), and xkeep sees at most 3.61 V from
+gate to drain. On the same start-up decks with only level_up changed, the reset hold needed went
+from 2.149 to 2.131 us at slow, from 1.216 to 1.217 us at typical and stayed at 0.587 us at fast.
+The kick and pull-up currents did not change. The tail current's start-up peak rose from 1.6% to
+3.1% at slow. The 21 shifters are the first instances in gemsaf_analog, so the new devices shift
+the mismatch draws of every block below them, and each sample of the mismatch rows is another chip
+than before.

@@ -24,6 +24,12 @@ LOAD_PF = 0.50
 SUPPLY_RAMP_US = 1.0
 RESET_HOLD_US = 3.0
 RESET_RELEASE_US = SUPPLY_RAMP_US + RESET_HOLD_US + CLOCK_NS / 2 / 1000
+# The VDDA ramp is written as a corner every 2 ns up to 1.5 us, since each corner is a breakpoint:
+# the steps stay within 2 ns while the isolbox diodes turn on, where longer ones stall at
+# ff, 3.6 V, -40 C, and the transients may then take steps of up to 10 ns.
+RAMP_CORNER_NS = 2.0
+RAMP_CORNERS_UNTIL_US = 1.5
+MAX_STEP_NS = 10.0
 RECORD = ("v(clk) v(rst_n) v(done) v(outp) v(outn) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) "
           "v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(comp) v(step) v(zero) "
           "v(xip.xcore.n1p) v(xip.xcore.n1n) v(xip.xcore.n2p) v(xip.xcore.n2n)")
@@ -86,11 +92,22 @@ def header(corner, load_pf=LOAD_PF, klu=False):
     return "\n".join(lines) + "\n"
 
 
-def pins(band, supply_ramp):
+def supply_ramp(level, ramp_us=SUPPLY_RAMP_US, until_us=RAMP_CORNERS_UNTIL_US, corner_ns=RAMP_CORNER_NS):
+    """A PWL ramp from 0 to level in ramp_us, with a corner every corner_ns up to until_us."""
+    corners = int(round(until_us * 1000 / corner_ns))
+    words = ["0 0"]
+    for k in range(1, corners + 1):
+        time_ns = k * corner_ns
+        share = min(time_ns / (ramp_us * 1000), 1.0)
+        words.append("%gn %s" % (time_ns, "{%s}" % level if share == 1.0 else "{%s*%.6g}" % (level, share)))
+    return "pwl(%s)" % " ".join(words)
+
+
+def pins(band, supply_ramp_on):
     """Supplies, reference current, band pins, filter input pins and loads."""
-    vdd = "pwl(0 0 1u {vdd})" if supply_ramp else "{vdd}"
-    vlogic = "pwl(0 0 1u {vlogic})" if supply_ramp else "{vlogic}"
-    iref = "pwl(0 0 1u 1u)" if supply_ramp else "1u"
+    vdd = supply_ramp("vdd") if supply_ramp_on else "{vdd}"
+    vlogic = "pwl(0 0 1u {vlogic})" if supply_ramp_on else "{vlogic}"
+    iref = "pwl(0 0 1u 1u)" if supply_ramp_on else "1u"
     bit = lambda value: "{vlogic}" if value else "0"
     return f"""
 * supplies and reference
@@ -146,7 +163,7 @@ Xlogic clk rst_n band1 band0 comp {outputs} done vlogic 0 logic
 """ + analog() + f"""
 .control
 save {RECORD} {supply_save}
-tran 2n {stop_us:g}u
+tran 2n {stop_us:g}u 0 {MAX_STEP_NS:g}n
 wrdata calibration.txt {RECORD}
 {supply_write}
 rusage time totiter traniter tranpoints tranaccept tranrejected

@@ -1,5 +1,7 @@
 """Tests of the exposure and block current benches' reading code"""
 import json
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -259,15 +261,21 @@ def test_exposure_rows_group_instances_and_take_the_worst_corner():
 
 
 def test_metered_top_meters_every_block():
-    text, groups = block_current.metered_top(block_current.TOP.read_text())
-    assert sorted(groups) == sorted(set(block_current.GROUPS.values()))
+    text, groups, new_groups = block_current.metered_top(block_current.TOP.read_text())
+    assert sorted(set(groups) - set(new_groups)) == sorted(set(block_current.GROUPS.values()))
     inside = text.split(".subckt")[1]
     for line in inside.splitlines()[1:]:
         words = line.split()
-        if words and not words[0].startswith(("*", "+", "Vmeter_", ".ends")):
+        if words and not words[0].startswith(("*", "+", "Rmeter_", ".ends")):
             assert "vdd" not in words and "vlogic" not in words, line
-    assert "Vmeter_core vdd vdd_core 0" in text
-    assert "Vmeter_vlogic_ip vlogic vlogic_ip 0" in text
+    assert "Rmeter_core vdd vdd_core 0.001" in text
+    assert "Rmeter_vlogic_ip vlogic vlogic_ip 0.001" in text
+
+
+def test_metered_top_adds_no_voltage_source():
+    text, _, _ = block_current.metered_top(block_current.TOP.read_text())
+    sources = [line for line in text.splitlines() if line.startswith(("V", "v"))]
+    assert sources == []
 
 
 TOP = """* top
@@ -284,9 +292,24 @@ XComp outp e vdd vss comparator
 """
 
 
-def test_metered_top_with_an_unknown_block_on_vdd_fails():
+def test_metered_top_gives_a_new_block_its_own_group(tmp_path):
+    (tmp_path / "pull_down.sp").write_text("* pull-down\n")
+    text, groups, new_groups = block_current.metered_top(TOP.format(extra="XNew a b vdd vss pull_down"), tmp_path)
+    assert new_groups == ["pull_down"]
+    assert groups[-1] == "pull_down" and groups.count("pull_down") == 1
+    assert "XNew a b vdd_pull_down vss pull_down" in text
+    assert "Rmeter_pull_down vdd vdd_pull_down 0.001" in text
+
+
+def test_metered_top_with_an_unknown_block_on_vdd_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
-        block_current.metered_top(TOP.format(extra="XNew a b vdd vss mystery"))
+        block_current.metered_top(TOP.format(extra="XNew a b vdd vss mystery"), tmp_path)
+
+
+def test_metered_top_with_a_new_block_on_vlogic_fails(tmp_path):
+    (tmp_path / "pull_down.sp").write_text("* pull-down\n")
+    with pytest.raises(spice.SimulationError):
+        block_current.metered_top(TOP.format(extra="XNew a b vlogic vdd vss pull_down"), tmp_path)
 
 
 def test_metered_top_with_a_device_on_vdd_fails():
@@ -299,6 +322,75 @@ def test_metered_top_missing_a_block_fails():
         block_current.metered_top(TOP.format(extra="").replace("XCore inp outp nbias vdd vss core\n", ""))
 
 
+CORNER = {"corner": "typical", "header": "/run/header.spice", "netlist": "/run/cells.spice", "vdd": 3.3, "vlogic": 1.2}
+
+
+def test_metered_deck_is_the_idd_calibration_but_for_the_meters():
+    _, groups, _ = block_current.metered_top(block_current.TOP.read_text())
+    plain = block_current.gb.calibration_deck(CORNER, 3, 13.2, supply_record=True).splitlines()
+    metered = block_current.metered_deck(CORNER, 3, 13.2, groups).splitlines()
+    assert len(plain) == len(metered)
+    changed = [(old, new) for old, new in zip(plain, metered) if old != new]
+    assert [new.split()[0] for _, new in changed] == [".include", "save", "wrdata"]
+    assert changed[0][1] == ".include " + block_current.METERED_NAME
+    for old, new in changed[1:]:
+        assert new.startswith(old + " i(Vlogic) ")
+        assert all(block_current.meter_vector(group) in new for group in groups + [block_current.VLOGIC_METER])
+
+
+# every block a resistor to vss, with its current known
+TOY_CELLS = """
+.subckt level_up a y y_b vlogic vdd vss
+R1 vdd vss 1meg
+R2 vlogic vss 2meg
+.ends
+.subckt level_down a y vlogic vdd vss
+R1 vdd vss 3.3meg
+R2 vlogic vss 1.2meg
+.ends
+.subckt bias iref nref ncas vdd vss
+R1 vdd vss 330meg
+.ends
+.subckt tune_dac nref nbias vdd vss
+R1 vdd vss 330k
+.ends
+.subckt divider k lo vdd vss
+R1 vdd vss 3.3meg
+.ends
+.subckt input_select lo inp vdd vss
+R1 vdd vss 33meg
+.ends
+.subckt core inp outp nbias vdd vss
+R1 vdd vss 165k
+.ends
+.subckt comparator outp e vdd vss
+R1 vdd vss 1.65meg
+.ends
+"""
+TOY_CURRENTS_UA = {"level_shifters": 3.3 + 1.0, "bias": 0.01, "tune_dac": 10.0, "divider": 1.0, "input_select": 0.1,
+                   "core": 20.0, "comparator": 2.0, "vlogic_ip": 0.6 + 1.0}
+
+
+def test_meters_read_known_currents_in_ngspice(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is needed to test the meters")
+    top = TOP.format(extra="XLd e comp vlogic vdd vss level_down")
+    text, groups, _ = block_current.metered_top(top)
+    vectors = " ".join(["i(Vdd)"] + [block_current.meter_vector(group) for group in groups + [block_current.VLOGIC_METER]])
+    deck = "\n".join(["* meters", TOY_CELLS, text, "Vdd vdd 0 3.3", "Vlogic vlogic 0 1.2",
+                      "Xip a vlogic vdd 0 gemsaf_analog", ".control", "save %s" % vectors, "tran 1n 10n",
+                      "wrdata meters.txt %s" % vectors, ".endc", ".end", ""])
+    (tmp_path / "meters.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "meters.sp"], cwd=tmp_path, capture_output=True, text=True, check=True)
+    data = np.loadtxt(tmp_path / "meters.txt")
+    means = block_current.window_means(data, 2e-9, 8e-9, 1 + len(groups) + 1)
+    read = dict(zip(["vdd"] + groups + [block_current.VLOGIC_METER], means))
+    for group, current in TOY_CURRENTS_UA.items():
+        assert read[group] * 1e6 == pytest.approx(current, rel=1e-3), group
+    block_sum, error = block_current.check_sum({group: read[group] for group in groups}, -read["vdd"])
+    assert abs(error) < 1e-3
+
+
 @pytest.mark.parametrize("blocks, total", [({"a": 10e-6, "b": 10.1e-6}, 20e-6), ({"a": 10e-6, "b": 9.9e-6}, 20e-6)])
 def test_sum_within_one_percent_passes(blocks, total):
     block_sum, error = block_current.check_sum(blocks, total)
@@ -307,7 +399,8 @@ def test_sum_within_one_percent_passes(blocks, total):
 
 
 @pytest.mark.parametrize("blocks, total", [({"a": 10e-6, "b": 10.5e-6}, 20e-6), ({"a": 10e-6, "b": 9.5e-6}, 20e-6),
-                                           ({"a": 10e-6}, 20e-6), ({"a": 1e-6}, 0.0)])
+                                           ({"a": 10e-6}, 20e-6), ({"a": 1e-6}, 0.0), ({"a": -10e-6, "b": 10e-6}, 20e-6),
+                                           ({"a": 10e-6, "b": 10e-6}, -20e-6)])
 def test_sum_off_by_more_than_one_percent_fails(blocks, total):
     with pytest.raises(spice.SimulationError):
         block_current.check_sum(blocks, total)
