@@ -1,5 +1,4 @@
 """Power sequencing bench: the whole IP through the supply sequences of a microcontroller"""
-import os
 import sys
 import threading
 from pathlib import Path
@@ -134,25 +133,11 @@ def deck(corner, record):
             + analysis(record) + "\n.end\n")
 
 
-def read_record(path, stop):
+def read_record(path, stop_us):
     """Time, output common mode, tail, kick, pull-up, VDDA and VLOGIC source currents from wrdata."""
-    path = Path(path)
-    if not path.exists():
-        raise spice.SimulationError("no sequence record %s" % path)
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise spice.SimulationError("sequence record %s is garbled: %s" % (path, error)) from error
-    if data.shape[1] != 2 * len(RECORD) or len(data) < 100:
-        raise spice.SimulationError("sequence record %s is garbled: %d columns, %d rows" % (path, data.shape[1], len(data)))
-    time = data[:, 0]
-    if any(not np.array_equal(time, data[:, 2 * k]) for k in range(1, len(RECORD))):
-        raise spice.SimulationError("sequence record %s is garbled: its time columns differ" % path)
-    if time[-1] < stop * 1e-6 * (1 - 1e-6):
-        raise spice.SimulationError("sequence record %s ends at %.4g s, before %.4g us" % (path, time[-1], stop))
-    value = lambda k: data[:, 2 * k + 1]
-    return {"time": time, "cm": (value(0) + value(1)) / 2, "tail": value(2) + value(3),
-            "kick": value(4), "pullup": np.abs(value(5)), "vdd_source": value(6), "vlogic_source": value(7)}
+    time, value = spice.read_wrdata(path, len(RECORD), "sequence", stop_us * 1e-6)
+    return {"time": time, "cm": (value[0] + value[1]) / 2, "tail": value[2] + value[3],
+            "kick": value[4], "pullup": np.abs(value[5]), "vdd_source": value[6], "vlogic_source": value[7]}
 
 
 def case_figures(record, valid_us, band=BAND):

@@ -43,23 +43,9 @@ rusage time
 
 def read_record(path, stop_us):
     """Time, output common mode, tail current, kick current and pull-up current from wrdata."""
-    path = Path(path)
-    if not path.exists():
-        raise spice.SimulationError("no start-up record %s" % path)
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise spice.SimulationError("start-up record %s is garbled: %s" % (path, error)) from error
-    if data.shape[1] != 2 * len(RECORD) or len(data) < 100:
-        raise spice.SimulationError("start-up record %s is garbled: %d columns, %d rows" % (path, data.shape[1], len(data)))
-    time = data[:, 0]
-    if any(not np.array_equal(time, data[:, 2 * k]) for k in range(1, len(RECORD))):
-        raise spice.SimulationError("start-up record %s is garbled: its time columns differ" % path)
-    if time[-1] < stop_us * 1e-6 * (1 - 1e-6):
-        raise spice.SimulationError("start-up record %s ends at %.4g s, before %.4g us" % (path, time[-1], stop_us))
-    value = lambda k: data[:, 2 * k + 1]
-    return {"time": time, "cm": (value(0) + value(1)) / 2, "tail": value(2) + value(3),
-            "kick": value(4), "pullup": np.abs(value(5))}
+    time, value = spice.read_wrdata(path, len(RECORD), "start-up", stop_us * 1e-6)
+    return {"time": time, "cm": (value[0] + value[1]) / 2, "tail": value[2] + value[3],
+            "kick": value[4], "pullup": np.abs(value[5])}
 
 
 def startup_figures(record, band):

@@ -99,3 +99,26 @@ def values(output, names):
     if missing:
         raise SimulationError("missing from the output: " + ", ".join(missing))
     return found
+
+
+def read_wrdata(path, count, what, stop_s, least=100):
+    """Time and the count value columns of a wrdata record that reaches stop_s.
+
+    wrdata writes a time column before each vector; they must all agree.
+    """
+    import numpy as np
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError("no %s record %s" % (what, path))
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError("%s record %s is garbled: %s" % (what, path, error)) from error
+    if data.shape[1] != 2 * count or len(data) < least:
+        raise SimulationError("%s record %s is garbled: %d columns, %d rows" % (what, path, data.shape[1], len(data)))
+    time = data[:, 0]
+    if any(not np.array_equal(time, data[:, 2 * k]) for k in range(1, count)):
+        raise SimulationError("%s record %s is garbled: its time columns differ" % (what, path))
+    if time[-1] < stop_s * (1 - 1e-6):
+        raise SimulationError("%s record %s ends at %.4g s, before %.4g s" % (what, path, time[-1], stop_s))
+    return time, [data[:, 2 * k + 1] for k in range(count)]
