@@ -587,6 +587,8 @@ takes the idd bench's default band, the 5 MHz band, and the page was made on 090
 Supply current by block, run time
 ---------------------------------
 
+The figures in this note come from runs on the work tree before commit 2cf3054, whose circuits and benches it committed unchanged, with the core extracted and every other block on its schematic; no run of a commit in the history has repeated them yet.
+
 The block_current bench ran past its 20-minute limit at typical, while the idd bench's calibration
 of the same band takes about four minutes. Its deck differs from idd's only in the metered top
 level and the record: the options, stop time and solver (KLU) are the same. The zero-volt ammeters
@@ -635,6 +637,8 @@ the VDDA current within 0.0001%.
 Start-up path after an outage
 -----------------------------
 
+The figures in this note come from runs on the work tree before commit 2cf3054, whose circuits and benches it committed unchanged, with the core extracted and every other block on its schematic; no run of a commit in the history has repeated them yet.
+
 The start-up kick did not come back after a power cycle. The replica node kept its charge on the
 sense device's gate through the outage, since its sink is switched off with the kick and its
 follower only pulls up, so the sense held kickgate low at the next power-up and udrain recharged
@@ -677,6 +681,8 @@ above 3 us until the on-chip reference removes the case.
 
 Level shifters with a supply missing
 ------------------------------------
+
+The figures in this note come from runs on the work tree before commit 2cf3054, whose circuits and benches it committed unchanged, with the core extracted and every other block on its schematic; no run of a commit in the history has repeated them yet.
 
 level_up's latch is two PMOS with no NMOS of its own, and both pull-downs took their gates from
 VLOGIC. With VDDA up and VLOGIC at 0 V both pull-downs were off, both latch nodes rose with VDDA and
