@@ -663,6 +663,7 @@ def list_table(title, header, rows, widths):
 CURRENT_BLOCKS = (("bias", "bias"), ("tune_dac", "tune_dac"), ("core", "core"), ("divider", "divider"),
                   ("input_select", "input_select (tgates)"), ("comparator", "comparator (powered down)"),
                   ("level_shifters", "level_up and level_down"))
+CURRENT_LABELS = dict(CURRENT_BLOCKS)
 
 
 def band_words(band):
@@ -773,12 +774,13 @@ def write_datasheet(fast_folder, cold_folder, current_folder, commit):
     text += ["Supply current by block", "-----------------------", ""]
     text.append(
         "The block_current bench runs the idd bench's calibration, from power-up in the 5 MHz band at the "
-        "typical corner (%s), on a copy of the analog top level made at run time with a zero-volt ammeter "
-        "in each block's VDDA pin and one in the level shifters' VLOGIC pins. The currents are averaged over "
+        "typical corner (%s), on a copy of the analog top level made at run time with a 1 mOhm meter "
+        "resistor in each block's VDDA pin and one in the level shifters' VLOGIC pins. The currents are averaged over "
         "the idd bench's window, %g to %g us after DONE, with the comparator powered down. The search found "
         "code %d." % (current["corner_name"], current["window_us"][0], current["window_us"][1], current["code"]))
     text.append("")
-    current_rows = [[label, "%.4f" % current["blocks_ua"][key]] for key, label in CURRENT_BLOCKS]
+    # a block that the bench metered under its own cell name gets a row of its own
+    current_rows = [[CURRENT_LABELS.get(key, key), "%.4f" % value] for key, value in current["blocks_ua"].items()]
     current_rows.append(["Sum of the blocks", "%.4f" % current["sum_ua"]])
     current_rows.append(["VDDA pin, averaged as the idd bench does", "%.4f" % current["vdda_ua"]])
     current_rows.append(["VLOGIC into the level shifters", "%.4f" % current["vlogic_ip_ua"]])

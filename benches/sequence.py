@@ -22,6 +22,10 @@ FINAL_US = 2.0
 # while a supply sits at 0 V; the LTE control still shortens them at every edge.
 PRINT_STEP_NS = 2.0
 DIP_V = 1.5
+# In the dip some nodes are left floating above VDDA behind off devices, and at fast the step
+# collapsed 8.7 us into it, with ngspice's gmin and with ten times it. A hundred times it lets the
+# record pass; it leaks 0.36 nA per junction at 3.6 V.
+GMIN_S = 1e-10
 IREF_A = 1e-6
 RECORD = startup.RECORD + ["i(Vdd)", "i(Vlogic)"]
 
@@ -129,7 +133,7 @@ rusage time totiter traniter tranpoints tranaccept tranrejected
 
 
 def deck(corner, record):
-    return (gb.header(corner, klu=True) + sources(record) + gb.analog("comp_idle")
+    return (gb.header(corner, klu=True, gmin=GMIN_S) + sources(record) + gb.analog("comp_idle")
             + analysis(record) + "\n.end\n")
 
 

@@ -43,6 +43,9 @@ xkeep n2 y_b a vss sg13_hv_nmos w=0.3u l=3u ng=1 ; precharges n2 to vlogic on a 
 * off, the pull-down on the high input charged its latch node to a diode drop above the unpowered
 * n-well of the latch PMOS, 2.35 uA from VLOGIC into VDDA per shifter at the fast corner.
 xpass vlogic vdd pulldown_gate vss sg13_hv_nmos w=4u l=0.45u ng=1 ; keeps the line's bounce at an input edge to 0.11 V (0.18 V at 2 um), so the latch nodes stay within the old edges
-xleak pulldown_gate vss vss vss sg13_hv_nmos w=8u l=0.45u ng=1 ; off, twice the width of xpass, so its leakage holds the line near VSS while VDDA is off
+* xdrop empties the line into VDDA whenever VDDA falls below it. xpass turns off as VDDA falls and
+* left the line charged at 1.06 V, so after a power cycle each shifter fed its unpowered VDDA again,
+* 12.7 uA in all at the fast corner.
+xdrop pulldown_gate vlogic vdd vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; off while VDDA is up; narrow, as the line carries only the gates of the two pull-downs
 
 .ends level_up

@@ -1,5 +1,9 @@
 """Whole-circuit decks for the command benches"""
+import fcntl
+import hashlib
 import math
+import os
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -75,20 +79,22 @@ def load_from_env(environ):
     return load
 
 
-def header(corner, load_pf=LOAD_PF, klu=False):
+def header(corner, load_pf=LOAD_PF, klu=False, gmin=None):
     """Kit, corner, cells and the levels above the leaf cells.
 
     KLU runs the cold corner's transients three times faster than the default solver, whose
     pivoting then dominates each iteration. It fails this circuit's operating point and breaks
     .noise, so only decks that start from a supply ramp use it. The raised iteration limits let
-    the cold corner's operating points converge past the isolbox diodes.
+    the cold corner's operating points converge past the isolbox diodes. gmin, where given,
+    replaces ngspice's 1e-12 S across each junction.
     """
     lines = ["* Gemsaf whole circuit at %s" % corner["corner"],
              ".include %s" % corner["header"],
              ".include %s" % corner["netlist"]]
     lines += [".include %s" % (ROOT / parent) for parent in PARENTS]
     lines += [".param vdd=%g vlogic=%g load=%gp" % (corner["vdd"], corner["vlogic"], load_pf),
-              ".option method=gear reltol=1e-4 noopiter itl1=1000 itl6=1000" + (" klu" if klu else "")]
+              ".option method=gear reltol=1e-4 noopiter itl1=1000 itl6=1000" + (" klu" if klu else "")
+              + (" gmin=%g" % gmin if gmin else "")]
     return "\n".join(lines) + "\n"
 
 
@@ -400,6 +406,70 @@ echo "static_offset_v = $&offset"
           % (static * 1e3, found["trim_offset_v"] * 1e3), flush=True)
 
 
+# Calibrations by deck, shared by the benches of one run: cal, noise and hd3 calibrate the same
+# chip at the same corner. make clean empties it.
+CALIBRATIONS = ROOT / "build/calibrations"
+
+
+def deck_key(text, folder):
+    """A hash of a deck and of every file it includes, whatever folder each include names.
+
+    Comment lines are left out: signoff heads each bench's netlist with the bench's name.
+    """
+    digest = hashlib.sha256()
+    digest.update(os.environ.get("PDK_ROOT", "").encode())
+
+    def add(text, folder, depth):
+        for line in text.splitlines():
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            words = line.split(None, 1)
+            if len(words) == 2 and words[0].lower() == ".include":
+                path = Path(words[1].strip().strip("'\""))
+                path = path if path.is_absolute() else Path(folder, path)
+                if not path.exists():
+                    raise spice.SimulationError("deck includes %s, which is missing" % path)
+                if depth > 4:
+                    raise spice.SimulationError("includes nest deeper than 4 at %s" % path)
+                digest.update(b".include\n")
+                add(path.read_text(errors="replace"), path.parent, depth + 1)
+            else:
+                digest.update(line.encode() + b"\n")
+
+    add(text, folder, 0)
+    compiled = Path(folder, "cosim_logic.vvp")
+    if compiled.exists():
+        digest.update(compiled.read_bytes())
+    return digest.hexdigest()
+
+
+def run_once(text, folder, name, records):
+    """Run a deck, or take its records from a run of the same deck by another bench.
+
+    A bench that finds the deck running waits for it. A run that failed leaves no records, and
+    the next bench runs the deck itself.
+    """
+    key = deck_key(text, folder)
+    entry = CALIBRATIONS / key
+    entry.mkdir(parents=True, exist_ok=True)
+    with open(entry / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        origin = entry / "origin"
+        if origin.exists():
+            for record in records:
+                if not (entry / record).exists():
+                    raise spice.SimulationError("the shared run %s lacks %s" % (entry, record))
+                shutil.copy(entry / record, Path(folder, record))
+            Path(folder, name + ".sp").write_text(text)
+            print("%s: the same deck ran in %s (deck %s); its records are taken"
+                  % (name, origin.read_text().strip(), key[:12]), flush=True)
+            return
+        spice.run(text, folder, name)
+        for record in records:
+            shutil.copy(Path(folder, record), entry / record)
+        origin.write_text(str(Path(folder).resolve()) + "\n")
+
+
 def calibrate(corner, band, folder, load_pf=LOAD_PF, after_us=0.25, supply_record=False):
     """Run the search from power-up and return what it found."""
     stop_us = RESET_RELEASE_US + CYCLES_TO_DONE[band] * CLOCK_NS / 1000 + after_us
@@ -407,18 +477,34 @@ def calibrate(corner, band, folder, load_pf=LOAD_PF, after_us=0.25, supply_recor
     place_logic(folder)
     print("calibration: power-up from 0 us, reset release at %.3f us, DONE due after %d cycles, run to %.2f us"
           % (RESET_RELEASE_US, CYCLES_TO_DONE[band], stop_us), flush=True)
-    spice.run(calibration_deck(corner, band, stop_us, load_pf, supply_record=supply_record), folder, "calibration")
+    records = ["calibration.txt"] + (["supply.txt"] if supply_record else [])
+    run_once(calibration_deck(corner, band, stop_us, load_pf, supply_record=supply_record), folder, "calibration",
+             records)
     found = read_calibration(folder, corner["vlogic"])
     print("calibration: trim %d, code %d, half %d, done after %d cycles"
           % (found["trim"], found["code"], found["half"], found["cycles"]), flush=True)
     return found
 
 
+def cpu_seconds():
+    """User plus system time of this process and of every child it has waited for."""
+    import resource
+    return sum(usage.ru_utime + usage.ru_stime for usage in
+               (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
 def run_bench(name, body):
-    """Run a bench's main function and turn its failures into a non-zero exit."""
+    """Run a bench's main function, turn its failures into a non-zero exit, and print its time.
+
+    The time line is what scripts/bench_times.py gathers after a sign-off run.
+    """
     import sys
+    import time
+    start = time.monotonic()
     try:
         body()
     except (spice.SimulationError, ValueError, OSError) as error:
         print("%s bench failed: %s" % (name, error), file=sys.stderr)
         sys.exit(1)
+    finally:
+        print("bench time: %s, %.0f s CPU, %.0f s wall" % (name, cpu_seconds(), time.monotonic() - start), flush=True)

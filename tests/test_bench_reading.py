@@ -199,3 +199,100 @@ def test_views_refuse_a_missing_netlist(tmp_path):
 
 def test_band_timing_gives_the_logic_cycle_counts():
     assert gb.CYCLES_TO_DONE == {0: 2532, 1: 508, 2: 255, 3: 99}
+
+
+def shared_setup(tmp_path, monkeypatch, netlist_text="* cells\nR1 a b 1k\n"):
+    """A corner whose header and netlist lie in tmp_path, the shared runs in tmp_path/shared."""
+    monkeypatch.setattr(gb, "CALIBRATIONS", tmp_path / "shared")
+    monkeypatch.setattr(gb, "place_logic", lambda folder: Path(folder, "logic.sp").write_text("* logic\n"))
+    Path(tmp_path, "header.spice").write_text("* typical\n")
+    Path(tmp_path, "cells.spice").write_text(netlist_text)
+    return {"corner": "typical", "header": str(tmp_path / "header.spice"), "netlist": str(tmp_path / "cells.spice"),
+            "vdd": 3.3, "vlogic": VLOGIC, "temp": 27.0}
+
+
+def counting_run(calls, code=37):
+    def run(text, folder, name):
+        calls.append(Path(folder))
+        write_record(folder, code=code, trim=22, cycles=250, outp_low=0.71, outn_low=0.74)
+        return ""
+    return run
+
+
+def test_calibration_runs_once_per_deck(tmp_path, monkeypatch):
+    corner = shared_setup(tmp_path, monkeypatch)
+    calls = []
+    monkeypatch.setattr(spice, "run", counting_run(calls))
+    first = gb.calibrate(corner, 2, tmp_path / "cal")
+    second = gb.calibrate(corner, 2, tmp_path / "noise")
+    assert calls == [tmp_path / "cal"]
+    assert first["code"] == second["code"] == 37
+    assert Path(tmp_path, "noise", "calibration.txt").exists()
+
+
+def test_calibration_reruns_for_another_netlist(tmp_path, monkeypatch):
+    corner = shared_setup(tmp_path, monkeypatch)
+    calls = []
+    monkeypatch.setattr(spice, "run", counting_run(calls))
+    gb.calibrate(corner, 2, tmp_path / "cal")
+    Path(corner["netlist"]).write_text("* cells\nR1 a b 2k\n")
+    gb.calibrate(corner, 2, tmp_path / "noise")
+    assert len(calls) == 2
+
+
+def test_calibration_reruns_for_another_band(tmp_path, monkeypatch):
+    corner = shared_setup(tmp_path, monkeypatch)
+    calls = []
+    monkeypatch.setattr(spice, "run", counting_run(calls))
+    gb.calibrate(corner, 2, tmp_path / "cal")
+    gb.calibrate(corner, 3, tmp_path / "idd")
+    assert len(calls) == 2
+
+
+def test_failed_calibration_is_not_shared(tmp_path, monkeypatch):
+    corner = shared_setup(tmp_path, monkeypatch)
+
+    def failing(text, folder, name):
+        raise spice.SimulationError("Timestep too small")
+
+    monkeypatch.setattr(spice, "run", failing)
+    with pytest.raises(spice.SimulationError):
+        gb.calibrate(corner, 2, tmp_path / "cal")
+    calls = []
+    monkeypatch.setattr(spice, "run", counting_run(calls))
+    gb.calibrate(corner, 2, tmp_path / "noise")
+    assert calls == [tmp_path / "noise"]
+
+
+def test_shared_run_without_its_record_fails(tmp_path, monkeypatch):
+    corner = shared_setup(tmp_path, monkeypatch)
+    monkeypatch.setattr(spice, "run", counting_run([]))
+    gb.calibrate(corner, 2, tmp_path / "cal")
+    for path in (tmp_path / "shared").glob("*/calibration.txt"):
+        path.unlink()
+    with pytest.raises(spice.SimulationError, match="lacks"):
+        gb.calibrate(corner, 2, tmp_path / "noise")
+
+
+def test_deck_key_reads_included_files_not_their_names(tmp_path):
+    for name in ("a", "b"):
+        Path(tmp_path, name).mkdir()
+        Path(tmp_path, name, "cells.spice").write_text("* cells of %s\nR1 a b 1k\n" % name)
+    key_a = gb.deck_key(".include %s\n.end\n" % (tmp_path / "a/cells.spice"), tmp_path)
+    key_b = gb.deck_key(".include %s\n.end\n" % (tmp_path / "b/cells.spice"), tmp_path)
+    assert key_a == key_b
+    Path(tmp_path, "b", "cells.spice").write_text("* cells of b\nR1 a b 2k\n")
+    assert gb.deck_key(".include %s\n.end\n" % (tmp_path / "b/cells.spice"), tmp_path) != key_a
+
+
+def test_deck_key_missing_include_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="missing"):
+        gb.deck_key(".include %s\n" % (tmp_path / "nothing.spice"), tmp_path)
+
+
+def test_deck_key_leaves_out_comments(tmp_path):
+    Path(tmp_path, "cal.spice").write_text("* The cells of bench cal\nR1 a b 1k\n")
+    Path(tmp_path, "noise.spice").write_text("* The cells of bench noise\nR1 a b 1k\n")
+    Path(tmp_path, "other.spice").write_text("* The cells of bench noise\nR1 a b 2k\n")
+    keys = [gb.deck_key(".include %s\n" % (tmp_path / name), tmp_path) for name in ("cal.spice", "noise.spice", "other.spice")]
+    assert keys[0] == keys[1] != keys[2]

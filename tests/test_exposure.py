@@ -458,6 +458,24 @@ def test_datasheet_from_known_runs(tmp_path, monkeypatch):
     assert "the core (at most 0.10 V)" in text
 
 
+def test_datasheet_lists_a_block_metered_under_its_cell_name(tmp_path, monkeypatch):
+    monkeypatch.setattr(exposure, "ROOT", tmp_path)
+    monkeypatch.setattr(exposure, "DATASHEET", tmp_path / "datasheet_exposure.rst")
+    write_results(tmp_path / "fast", "ff, 3.6 V, 85 C", 3.9)
+    write_results(tmp_path / "cold", "ss, 3.6 V, -40 C", 3.7)
+    blocks = {key: 1.0 for key, _ in exposure.CURRENT_BLOCKS}
+    blocks["ptat_core"] = 2.5
+    current = {"corner": "typical", "corner_name": "tt, 3.3 V, 27 C", "views": {"core": "extracted"}, "code": 24,
+               "window_us": [1.0, 3.0], "blocks_ua": blocks,
+               "sum_ua": 9.5, "vdda_ua": 9.5, "sum_error_pct": 0.0, "vlogic_ip_ua": 0.0, "vlogic_ua": 0.01}
+    (tmp_path / "current").mkdir()
+    (tmp_path / "current" / "block_current.json").write_text(json.dumps(current))
+    exposure.write_datasheet(tmp_path / "fast", tmp_path / "cold", tmp_path / "current", "abc1234")
+    text = (tmp_path / "datasheet_exposure.rst").read_text()
+    assert "   * - ptat_core\n     - 2.5000\n" in text
+    assert "   * - input_select (tgates)\n     - 1.0000\n" in text
+
+
 def test_datasheet_without_a_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(exposure, "DATASHEET", tmp_path / "datasheet_exposure.rst")
     write_results(tmp_path / "fast", "ff, 3.6 V, 85 C", 3.9)

@@ -1,0 +1,44 @@
+"""Tests of the bench time summary"""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import bench_times
+
+
+def write_log(folder, text):
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_known_runs(tmp_path):
+    write_log(tmp_path / "spec/cal/typical", "calibration: code 28\nbench time: cal, 300 s CPU, 310 s wall\n")
+    write_log(tmp_path / "spec/cal/slow", "bench time: cal, 250 s CPU, 400 s wall\n")
+    write_log(tmp_path / "spec/noise/typical", "bench time: noise, 20 s CPU, 200 s wall\n")
+    write_log(tmp_path / "spec/reset/typical", "PASS\n")
+    benches, untimed = bench_times.gather(tmp_path)
+    assert benches == {"cal": (2, 550, 400), "noise": (1, 20, 200)}
+    assert untimed == [tmp_path / "spec/reset/typical/command.log"]
+    text = bench_times.table(benches)
+    assert text.splitlines()[1].startswith("cal ")
+    assert text.splitlines()[-1].split() == ["all", "3", "570"]
+
+
+def test_order_is_by_cpu_whichever_comes_first(tmp_path):
+    write_log(tmp_path / "a", "bench time: small, 5 s CPU, 5 s wall\n")
+    write_log(tmp_path / "b", "bench time: large, 50 s CPU, 5 s wall\n")
+    lines = bench_times.table(bench_times.gather(tmp_path)[0]).splitlines()
+    assert lines[1].startswith("large") and lines[2].startswith("small")
+
+
+def test_garbled_time_line_fails(tmp_path):
+    write_log(tmp_path / "spec/cal/typical", "bench time: cal, many s CPU\n")
+    with pytest.raises(ValueError, match="unreadable"):
+        bench_times.gather(tmp_path)
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(ValueError, match="no sign-off run"):
+        bench_times.gather(tmp_path / "nothing")
