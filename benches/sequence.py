@@ -22,10 +22,15 @@ FINAL_US = 2.0
 # while a supply sits at 0 V; the LTE control still shortens them at every edge.
 PRINT_STEP_NS = 2.0
 DIP_V = 1.5
-# In the dip some nodes are left floating above VDDA behind off devices, and at fast the step
-# collapsed 8.7 us into it, with ngspice's gmin and with ten times it. A hundred times it lets the
-# record pass; it leaks 0.36 nA per junction at 3.6 V.
-GMIN_S = 1e-10
+# The kit's isolbox diodes are modelled for reverse bias, and where VDDA falls below the core's
+# nodes they conduct forward. Each record has stalled with a time step too small somewhere under
+# some solver setting at some corner: on a ramp, after a fall, or inside the dip. A record that
+# stalls is run again with the next settings; the figures come from the first that completes.
+ATTEMPTS = [{"gmin": None, "corners": False}, {"gmin": 1e-10, "corners": False},
+            {"gmin": None, "corners": True}, {"gmin": 1e-10, "corners": True}]
+# an edge of VDDA with corners, as gb.supply_ramp writes the calibration's ramp
+EDGE_CORNER_NS = 2.0
+EDGE_HOLD_US = 0.5
 IREF_A = 1e-6
 RECORD = startup.RECORD + ["i(Vdd)", "i(Vlogic)"]
 
@@ -79,22 +84,59 @@ def stop_us(record):
 
 
 def pwl(points, levels):
-    """A PWL source text from (time in us, level) corners."""
+    """A PWL source text from (time in us, level) corners; a level is a number, a name of levels,
+    or an expression of names."""
     words = []
     for time_us, level in points:
-        value = "{%s}" % levels[level] if isinstance(level, str) else "%g" % level
-        words.append("%gu %s" % (time_us, value))
+        if isinstance(level, str):
+            value = "{%s}" % (levels[level] if level in levels else
+                              "".join(levels.get(word, word) for word in re_words(level)))
+        else:
+            value = "%g" % level
+        words.append("%.6gu %s" % (time_us, value))
     return "pwl(%s)" % " ".join(words)
 
 
-def sources(record):
+def re_words(text):
+    """An expression split into names and the characters between them."""
+    import re
+    return re.findall(r"[A-Za-z_]+|[^A-Za-z_]+", text)
+
+
+def with_edge_corners(points, step_ns=EDGE_CORNER_NS, hold_us=EDGE_HOLD_US):
+    """The same PWL with a corner every step_ns along each edge and for hold_us after it.
+
+    Each corner is a breakpoint, so the steps stay short while the isolbox diodes turn over.
+    """
+    def level_text(level):
+        return level if isinstance(level, str) else "%g" % level
+
+    result = [points[0]]
+    for index, ((start, before), (end, after)) in enumerate(zip(points[:-1], points[1:])):
+        if before != after:
+            count = int(round((end - start) * 1000 / step_ns))
+            for k in range(1, count):
+                result.append((start + (end - start) * k / count,
+                               "(%s)+((%s)-(%s))*%d/%d" % (level_text(before), level_text(after), level_text(before), k, count)))
+        result.append((end, after))
+        following = points[index + 2][0] if index + 2 < len(points) else None
+        if before != after:
+            k = 1
+            while k * step_ns / 1000 < hold_us - 1e-9 and (following is None or end + k * step_ns / 1000 < following - 1e-9):
+                result.append((end + k * step_ns / 1000, after))
+                k += 1
+    return result
+
+
+def sources(record, corners=False):
     """Supplies, reference, band pins, filter inputs and held logic outputs, all following their supply."""
     levels = {"vdd": "vdd", "vlogic": "vlogic", "iref": "%g" % IREF_A}
+    vdda = with_edge_corners(record["vdd"]) if corners else record["vdd"]
     logic = gb.logic_levels(CODE, 0, BAND, cal=0, zero=0, step=0, comp_en=0, trim=32)
     lines = ["* supplies and reference",
-             "Vdd vdd 0 %s" % pwl(record["vdd"], levels),
+             "Vdd vdd 0 %s" % pwl(vdda, levels),
              "Vlogic vlogic 0 %s" % pwl(record["vlogic"], levels),
-             "Vref_supply ref_supply 0 %s" % pwl(record["vdd"], levels),
+             "Vref_supply ref_supply 0 %s" % pwl(vdda, levels),
              "Iref ref_supply iref %s" % pwl(record["iref"], levels),
              "",
              "* band pins through 1 kOhm, at VLOGIC",
@@ -132,9 +174,32 @@ rusage time totiter traniter tranpoints tranaccept tranrejected
 """
 
 
-def deck(corner, record):
-    return (gb.header(corner, klu=True, gmin=GMIN_S) + sources(record) + gb.analog("comp_idle")
+def deck(corner, record, gmin=None, corners=False):
+    return (gb.header(corner, klu=True, gmin=gmin) + sources(record, corners) + gb.analog("comp_idle")
             + analysis(record) + "\n.end\n")
+
+
+def attempt_words(attempt):
+    return "gmin %s, %s" % ("%g S" % attempt["gmin"] if attempt["gmin"] else "ngspice's",
+                           "%g ns corners on the VDDA edges" % EDGE_CORNER_NS if attempt["corners"] else "plain VDDA edges")
+
+
+def run_attempts(corner, name, record, run):
+    """Run a record under each of ATTEMPTS until one completes; a stall keeps its log."""
+    for number, attempt in enumerate(ATTEMPTS, 1):
+        try:
+            spice.run(deck(corner, record, **attempt), run, "sequence")
+        except spice.SimulationError as error:
+            log = Path(run, "sequence.log")
+            stalled = log.exists() and "Timestep too small" in log.read_text(errors="replace")
+            if not stalled or number == len(ATTEMPTS):
+                raise
+            log.rename(Path(run, "sequence_attempt%d.log" % number))
+            print("%s record: time step too small with %s; again with %s"
+                  % (name, attempt_words(attempt), attempt_words(ATTEMPTS[number])), flush=True)
+            continue
+        print("%s record: completed with %s" % (name, attempt_words(attempt)), flush=True)
+        return
 
 
 def read_record(path, stop_us):
@@ -184,7 +249,7 @@ def run_record(corner, name, folder, results):
     try:
         record = RECORDS[name]
         run = Path(folder, name)
-        spice.run(deck(corner, record), run, "sequence")
+        run_attempts(corner, name, record, run)
         data = read_record(Path(run, "sequence.txt"), stop_us(record))
         results[name] = data
     except (spice.SimulationError, ValueError, OSError) as error:

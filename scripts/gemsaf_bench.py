@@ -496,15 +496,20 @@ def cpu_seconds():
 def run_bench(name, body):
     """Run a bench's main function, turn its failures into a non-zero exit, and print its time.
 
-    The time line is what scripts/bench_times.py gathers after a sign-off run.
+    The time line is what scripts/bench_times.py gathers after a sign-off run. A failure's reason
+    comes after it, as the last line, which signoff quotes.
     """
     import sys
     import time
     start = time.monotonic()
+
+    def say_time():
+        print("bench time: %s, %.0f s CPU, %.0f s wall" % (name, cpu_seconds(), time.monotonic() - start), flush=True)
+
     try:
         body()
     except (spice.SimulationError, ValueError, OSError) as error:
-        print("%s bench failed: %s" % (name, error), file=sys.stderr)
+        say_time()
+        print("%s bench failed: %s" % (name, error), file=sys.stderr, flush=True)
         sys.exit(1)
-    finally:
-        print("bench time: %s, %.0f s CPU, %.0f s wall" % (name, cpu_seconds(), time.monotonic() - start), flush=True)
+    say_time()

@@ -42,3 +42,27 @@ def test_garbled_time_line_fails(tmp_path):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(ValueError, match="no sign-off run"):
         bench_times.gather(tmp_path / "nothing")
+
+
+def run_bench_output(body):
+    """Output of gemsaf_bench.run_bench around a body, with both streams in one pipe, and its exit status."""
+    import subprocess
+    script = ("import sys; sys.path.insert(0, %r); import gemsaf_bench as gb, spice\n"
+              "def body():\n%s\n"
+              "gb.run_bench('probe', body)\n") % (str(Path(__file__).resolve().parent.parent / "scripts"), body)
+    done = subprocess.run([sys.executable, "-c", script], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return done.stdout.splitlines(), done.returncode
+
+
+def test_run_bench_prints_its_time():
+    lines, status = run_bench_output("    print('figure = 1')")
+    assert status == 0
+    assert lines[0] == "figure = 1"
+    assert bench_times.LINE.match(lines[-1]).group(1) == "probe"
+
+
+def test_failed_bench_ends_with_its_reason():
+    lines, status = run_bench_output("    raise spice.SimulationError('no record from cycle')")
+    assert status == 1
+    assert bench_times.LINE.match(lines[-2])
+    assert lines[-1] == "probe bench failed: no record from cycle"

@@ -136,3 +136,84 @@ def test_read_record_rejects_a_missing_short_or_garbled_file(tmp_path):
         sequence.read_record(CASES / "garbled.txt", 13)
     with pytest.raises(spice.SimulationError, match="garbled"):
         sequence.read_record(CASES / "startup_garbled.txt", 13)
+
+
+def pwl_values(text, vdd=3.3):
+    """Times in us and values of a pwl() text, with vdd put in."""
+    words = text[len("pwl("):-1].split()
+    times = [float(word[:-1]) for word in words[0::2]]
+    values = [eval(word.strip("{}").replace("vdd", repr(vdd))) for word in words[1::2]]
+    return np.array(times), np.array(values)
+
+
+def test_edge_corners_follow_the_edges():
+    points = [(0, 0), (1, "vdd"), (9, "vdd"), (10, 0), (30, 0), (31, "vdd"), (39, "vdd"), (39.5, 1.5),
+              (49.5, 1.5), (50, "vdd")]
+    levels = {"vdd": "vdd"}
+    times, values = pwl_values(sequence.pwl(sequence.with_edge_corners(points), levels))
+    plain_times, plain_values = pwl_values(sequence.pwl(points, levels))
+    assert np.all(np.diff(times) > 0)
+    assert np.allclose(values, np.interp(times, plain_times, plain_values))
+    # every edge has a corner each 2 ns, and the 0.5 us after it too
+    assert np.allclose(np.diff(times[(times > 0) & (times < 1.5)]), 0.002)
+    assert np.allclose(np.diff(times[(times > 39) & (times < 40)]), 0.002)
+    assert np.count_nonzero((times > 1.5) & (times < 9)) == 0
+    assert len(times) == 3250
+
+
+def test_edge_corners_stop_at_the_next_corner():
+    points = [(0, 0), (1, "vdd"), (1.2, "vdd"), (1.4, 0)]
+    times, _ = pwl_values(sequence.pwl(sequence.with_edge_corners(points), {"vdd": "vdd"}))
+    assert np.all(np.diff(times) > 0)
+    assert times[-1] == pytest.approx(1.4 + 0.5 - 0.002)
+
+
+def stalling_run(stalls, calls):
+    """A spice.run that stalls, with the log ngspice leaves, for its first stalls calls."""
+    def run(text, folder, name):
+        calls.append(text)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        if len(calls) <= stalls:
+            Path(folder, name + ".log").write_text("doAnalyses: TRAN:  Timestep too small; time = 4.8e-05\n")
+            raise spice.SimulationError("%s.sp: ngspice exited 1" % name)
+        Path(folder, name + ".log").write_text("done\n")
+        return ""
+    return run
+
+
+CORNER = {"corner": "fast", "header": "header.spice", "netlist": "cells.spice", "vdd": 3.6, "vlogic": 1.32}
+
+
+def test_a_stalled_record_runs_again_with_the_next_settings(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(spice, "run", stalling_run(2, calls))
+    sequence.run_attempts(CORNER, "cycle", sequence.RECORDS["cycle"], tmp_path)
+    assert len(calls) == 3
+    assert "gmin" not in calls[0].split(".option")[1].split("\n")[0]
+    assert "gmin=1e-10" in calls[1]
+    assert "0.002u" in calls[2] and "0.002u" not in calls[1]
+    assert sorted(path.name for path in tmp_path.glob("sequence_attempt*.log")) == \
+        ["sequence_attempt1.log", "sequence_attempt2.log"]
+
+
+def test_a_record_that_stalls_every_time_fails(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(spice, "run", stalling_run(len(sequence.ATTEMPTS), calls))
+    with pytest.raises(spice.SimulationError):
+        sequence.run_attempts(CORNER, "cycle", sequence.RECORDS["cycle"], tmp_path)
+    assert len(calls) == len(sequence.ATTEMPTS)
+
+
+def test_another_failure_is_not_retried(tmp_path, monkeypatch):
+    calls = []
+
+    def failing(text, folder, name):
+        calls.append(text)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        Path(folder, name + ".log").write_text("Error: unknown subckt: gemsaf_analog\n")
+        raise spice.SimulationError("%s.sp: ngspice exited 1" % name)
+
+    monkeypatch.setattr(spice, "run", failing)
+    with pytest.raises(spice.SimulationError):
+        sequence.run_attempts(CORNER, "cycle", sequence.RECORDS["cycle"], tmp_path)
+    assert len(calls) == 1
