@@ -180,7 +180,7 @@ def deck(corner, record, gmin=None, corners=False):
 
 
 def attempt_words(attempt):
-    return "gmin %s, %s" % ("%g S" % attempt["gmin"] if attempt["gmin"] else "ngspice's",
+    return "%s, %s" % ("gmin %g S" % attempt["gmin"] if attempt["gmin"] else "ngspice's gmin",
                            "%g ns corners on the VDDA edges" % EDGE_CORNER_NS if attempt["corners"] else "plain VDDA edges")
 
 

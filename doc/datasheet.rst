@@ -135,9 +135,9 @@ sampler slowing the filter, not from the sampler settling. No row judges these f
 Start-up and calibration
 ------------------------
 
-Bring up VDDA, VLOGIC and IREF, with CLK running, and hold RST_N low for at least 3 us after all
-three are valid, so that the tuning DAC and the filter's common mode have settled before the offset
-trim starts. A start-up path in the tuning DAC charges its reference drain until the DAC nears its
+Bring up VDDA, VLOGIC and IREF, with CLK running, and hold RST_N low for at least 3 us after the
+last of the three is valid, so that the tuning DAC and the filter's common mode have settled before
+the offset trim starts. Bring IREF up with VDDA, not after it. A start-up path in the tuning DAC charges its reference drain until the DAC nears its
 point and then switches itself off; the start-up figures are under Results. Feed IREF from a source whose compliance ends at VDDA. Set BAND[1:0] before the release,
 and do not change it until DONE rises.
 
@@ -173,6 +173,49 @@ and every other block on its schematic. Over 20 mismatch samples at slow the 1 M
      - 2.01, hold 0.76
      - 2.42, hold 1.17
      - 1.84, hold 0.59
+
+The same hold covers the supply sequences below, run in the 1 MHz band with the logic in reset by the
+sequence and sequence_late benches on commit e5670a7 (core extracted, every other block on its
+schematic). Each figure is the hold needed after the last supply is valid again; a case that has
+not settled 5 us after its supplies reads as over 3.75 us.
+
+.. list-table:: Reset hold needed after supply sequences, 1 MHz band
+   :header-rows: 1
+
+   * - Sequence
+     - Typical
+     - Slow
+     - Fast
+   * - VDDA, VLOGIC and IREF together on a 1 us ramp
+     - 1.22 us
+     - 2.13 us
+     - 0.59 us
+   * - All three together on a 100 us ramp
+     - -0.96 us
+     - -0.73 us
+     - -1.11 us
+   * - Power cycle, VDDA and IREF at 0 V for 20 us
+     - 0.42 us
+     - 1.39 us
+     - 0.30 us
+   * - VDDA dip to 1.5 V for 10 us
+     - 0.22 us
+     - 0.97 us
+     - 0.30 us
+   * - VLOGIC valid 5 us after VDDA
+     - 1.02 us
+     - 1.24 us
+     - 0.84 us
+   * - IREF valid 5 or 20 us after VDDA (open item)
+     - over 3.75 us
+     - over 3.75 us
+     - over 3.75 us
+
+Without tail current the output common mode drifts up, so a late IREF needs more than 3 us; the
+on-chip reference of a later step removes the case. With VLOGIC at 0 V every level shifter rests
+low, no switch, code bit or comparator enable is on, and VDDA draws 9.37, 9.50 and 9.31 uA at
+typical, slow and fast. With VDDA held at 0 V after a power cycle, 0.022, 0.020 and 0.026 uA flow
+from VLOGIC into the VDDA pin.
 
 On the release the IP switches its filter input from INP and INN to an internal tap divider, trims
 the comparator's offset through the filter, and then runs six trials of the search from the MSB.

@@ -587,7 +587,10 @@ takes the idd bench's default band, the 5 MHz band, and the page was made on 090
 Supply current by block, run time
 ---------------------------------
 
-The figures in this note come from runs on the work tree before commit 2cf3054, whose circuits and benches it committed unchanged, with the core extracted and every other block on its schematic; no run of a commit in the history has repeated them yet.
+The figures in this note come from runs on the work tree before commit 2cf3054, whose circuits and
+benches it committed unchanged, with the core extracted and every other block on its schematic.
+``make exposure`` on c6468d7 repeats the bench's result: code 24 and 20.93 uA
+(doc/datasheet_exposure.rst).
 
 The block_current bench ran past its 20-minute limit at typical, while the idd bench's calibration
 of the same band takes about four minutes. Its deck differs from idd's only in the metered top
@@ -637,7 +640,10 @@ the VDDA current within 0.0001%.
 Start-up path after an outage
 -----------------------------
 
-The figures in this note come from runs on the work tree before commit 2cf3054, whose circuits and benches it committed unchanged, with the core extracted and every other block on its schematic; no run of a commit in the history has repeated them yet.
+The figures in this note come from runs on the work tree before commit 2cf3054, whose circuits and
+benches it committed unchanged, with the core extracted and every other block on its schematic. The
+sequence benches on e5670a7 repeat the cases with the later level shifters (doc/design_review.rst,
+P1 to P5).
 
 The start-up kick did not come back after a power cycle. The replica node kept its charge on the
 sense device's gate through the outage, since its sink is switched off with the kick and its
@@ -682,7 +688,10 @@ above 3 us until the on-chip reference removes the case.
 Level shifters with a supply missing
 ------------------------------------
 
-The figures in this note come from runs on the work tree before commit 2cf3054, whose circuits and benches it committed unchanged, with the core extracted and every other block on its schematic; no run of a commit in the history has repeated them yet.
+The figures in this note come from runs on the work tree before commit 2cf3054, whose circuits and
+benches it committed unchanged, with the core extracted and every other block on its schematic. The
+sequence benches on e5670a7 repeat the whole-circuit cases with xdrop in place of xleak
+(doc/design_review.rst, P3 and P4).
 
 level_up's latch is two PMOS with no NMOS of its own, and both pull-downs took their gates from
 VLOGIC. With VDDA up and VLOGIC at 0 V both pull-downs were off, both latch nodes rose with VDDA and
@@ -702,6 +711,9 @@ xkeep    0.3 / 3 um   ties n2 to the input while y_b is high, so without VLOGIC 
 xpass    4 / 0.45 um  gives the pull-down gates vlogic only while VDDA is up
 xleak    8 / 0.45 um  off device that holds the gate line near VSS while VDDA is off
 =======  ===========  ===================================================================
+
+xleak did not hold the line after a power cycle, and xdrop replaced it (below, "Gate line after a
+power cycle").
 
 With every level_up output low, no code bit, band leg, trim bit, switch or comparator enable is on.
 The 10 uA that remain are the DAC's reference path (4.9 uA in its reference and summing diodes,
@@ -751,3 +763,109 @@ The kick and pull-up currents did not change. The tail current's start-up peak r
 3.1% at slow. The 21 shifters are the first instances in gemsaf_analog, so the new devices shift
 the mismatch draws of every block below them, and each sample of the mismatch rows is another chip
 than before.
+
+Gate line after a power cycle
+-----------------------------
+
+The sequence bench's cycle record, the first run of the level shifters through a whole power cycle,
+found 12.65 uA flowing from VLOGIC into the unpowered VDDA at the fast corner, against the 0.55 nA
+that a deck with VDDA held at 0 V from the start had shown (a scratch run of the cycle deck at fast
+with 429e846's level shifters). xpass turns off as VDDA falls, and the gate line it feeds kept its
+charge at 1.06 V, since xleak, the off device that was to empty it, leaks far too little in 15 us.
+Each pull-down then still conducted from its logic-level source into its latch node and on through
+the latch PMOS's drain junction into the n-well on VDDA. xleak is replaced by xdrop, an NMOS from the
+gate line to VDDA with its gate on VLOGIC: it conducts whenever VDDA falls below the line, and is off
+while VDDA is up. The same scratch deck with only that change read 25 nA.
+
+On commit e5670a7 the cycle record (sequence bench) gives, with the core extracted and every other
+block on its schematic:
+
+========  ================  =====================  ==============
+Corner    Into VDDA (uA)    VLOGIC supplies (uA)   Limit (uA)
+========  ================  =====================  ==============
+typical   0.0218            0.0046                 1
+slow      0.0197            0.0003                 1
+fast      0.0255            0.2712                 1
+========  ================  =====================  ==============
+
+level_shift on commit c6468d7 gives the same delays as before to within 0.001 ns (up_rise 0.909,
+1.115 and 0.827 ns at typical, slow and fast), and up_vdda_off_na of 0.0003, 0.000002 and 0.065 nA.
+
+Sequence records and the isolbox diodes
+---------------------------------------
+
+The kit models the isolbox diodes for reverse bias only. Wherever VDDA falls below a core node, as
+in the power cycle's fall and in the dip, where the core's first nodes sit 0.3 V above a 1.5 V VDDA,
+their junctions conduct forward, and ngspice stalls with a time step too small at some point of the
+record. Where it stalls moves with any change of solver setting: the cycle record at fast stalled
+8.7 us into the dip with ngspice's gmin and with 1e-11 S, and completed with 1e-10 S; at slow the
+same 1e-10 S stalled it 10 ns after the dip's fall, and at typical it stalled two late records on
+the first ramp. A corner every 2 ns along each VDDA edge, which cured the calibration's ramp, moved
+the stall at fast into the power-down fall; a relative tolerance of 1e-3 stalled the first ramp at
+slow. No one setting ran every record at every corner.
+
+Each record now runs under a fixed list of settings, and a record that stalls is run again under the
+next: ngspice's gmin; gmin 1e-10 S; ngspice's gmin with a corner every 2 ns along each VDDA edge and
+for 0.5 us after it; both. The bench prints which settings completed each record and keeps the log
+of each stall. On commit e5670a7 the cycle record completed first time at typical and slow and on
+the second settings at fast, and every late record completed first time.
+
+Shared calibrations
+-------------------
+
+cal, noise and hd3 each calibrated the same chip at the same corner, six whole-circuit calibration
+transients a CI run that gave the same code three times. gemsaf_bench.calibrate now keys each
+calibration deck by a hash of its text and of every file it includes, comment lines left out, and
+keeps the record under build/calibrations. The first bench to reach a deck runs it; another bench
+with the same deck waits for it and reads the same record, and prints that it did. A run that fails
+leaves nothing behind, and a fault's patched copy of the project has a netlist of its own and so a
+deck of its own. make clean empties the store. Each command bench now ends with a time line, and
+``.ci/run`` sums them by bench (scripts/bench_times.py).
+
+On commit e5670a7 at typical (``signoff sim`` of cal, noise and hd3, five runs at once on 8 cores
+beside two other runs), noise and hd3 took the calibration of cal's run and found code 28 as it did,
+with 89.49 uVrms and -59.32 dBc as before:
+
+==========================  =====================  =====================  ===================
+Bench at typical            Before, 61c40c6        Before, 3fbec73        After, e5670a7
+==========================  =====================  =====================  ===================
+cal                         227 s CPU, 469 s wall  315 s of analysis      310 s CPU, 311 s wall
+noise                       229 s CPU, 398 s wall  326 s wall             8 s CPU, 296 s wall
+hd3                         357 s CPU, 611 s wall  522 s wall             254 s CPU, 542 s wall
+==========================  =====================  =====================  ===================
+
+noise and hd3 wait for cal's calibration, so their wall time is cal's plus their own part. The same
+two decks of the typical calibration, with the level shifters of 3fbec73 and of 429e846 and run side
+by side, took 282 s and 311 s (20,018 and 20,226 time points), so the three devices added to each
+level shifter cost a tenth of every whole-circuit transient.
+
+The sequence benches added on commit e5670a7:
+
+==================  ==========  ==========  ==========
+Bench (CPU, s)      Typical     Slow        Fast
+==================  ==========  ==========  ==========
+sequence            78          76          129
+sequence_late       188         205         194
+==================  ==========  ==========  ==========
+
+At fast the cycle record ran twice (the first stalled at 48.2 us), and the re-arm fault reruns
+sequence at every corner (88, 146 and 80 s with the fault in).
+
+CI time, still above its aim
+----------------------------
+
+The CI run of 429e846 took 3,039 s wall and 22,626 s of CPU and failed on the re-arm fault, whose
+row then failed without it (the fast stall above). Its CPU is 8,445 s above that of 91e1e4e; the
+sequence benches and their fault account for about 1,500 s of it, the level shifters' devices for
+about a tenth of the whole-circuit transients, and the rest is not explained by any run here. The
+shared calibrations save about 1,800 s of CPU a run. With 8 cores and about 20,000 s of CPU, CI
+stays near 2,600 s, above the 1,800 s it aims at.
+
+What remains is the calibration transients. In the typical calibration of the 1 MHz band on
+429e846, 10,690 of 17,888 time points lie within 3 ns of an edge of the 16 MHz clock: the clock is a
+pulse source with 1 ns edges, each corner a breakpoint after which ngspice cuts the step to a tenth
+of the next interval. A digital clock from d_osc into d_cosim stopped with a time reversal in
+d_cosim. Longer clock edges were not tried: the logic's bridge reads the clock at the time points
+around its threshold, and in the 5 MHz band a nanosecond is 1.6% of the sample instant. The project's own row cal_mismatch calibrates 20
+mismatch samples, about 6,000 s of CPU, and its samples stay. signoff/pending keeps the row
+ci:wall_time.

@@ -6,7 +6,7 @@ specification and the plan alone. They worked concrete cases through it and repo
 show. The plan was then fixed. A second reading of the fixed plan found five more cases (S1 to S5),
 and the first landings on transistors found seven more (L1 to L7). Once the filter was signed off, a
 review of it, tried as a new user would, found fourteen faults (F1 to F14, in their own section
-below). Each table keeps the finding, what was done, and the run or test that covers it. The filter
+below), and a run of it through the supply sequences of a microcontroller five more (P1 to P5). Each table keeps the finding, what was done, and the run or test that covers it. The filter
 core is now drawn and extracted (capacitance only), and every other block is its schematic. Figures
 in rows R1 to R10 and S1 to S4 that name no CI run were taken before the core was drawn, on its
 schematic; a row that names a CI run or a commit took the extracted core. The runs of the first
@@ -273,8 +273,7 @@ of commit 91e1e4e on a clean clone (SIGNOFF PASS).
        uncommitted changes.
      - Each datasheet run and ``make exposure`` refuse a dirty tree and record the commit they ran on.
      - tests/test_datasheet_runs.py and tests/test_exposure.py; doc/datasheet.rst from the runs on
-       91e1e4e. doc/datasheet_exposure.rst is not rewritten yet: the block_current run of ``make
-       exposure`` on 0909ff3 timed out on a loaded machine (pending row datasheet:exposure).
+       91e1e4e, and doc/datasheet_exposure.rst from ``make exposure`` on c6468d7.
    * - F7
      - minor
      - This document said that no block was drawn, and R3 that the mismatch row was not built.
@@ -323,9 +322,10 @@ of commit 91e1e4e on a clean clone (SIGNOFF PASS).
        so a switch turns on through its PMOS first and its charge pushes the taps down; the
        comparator's enable switch sits below its output sink (design notes). What remains is the
        full supply across rail-to-rail gates, listed with each edge's height and duration.
-     - exposure bench on 0909ff3 (the runs of ``make exposure``, whose page is pending): at 3.6 V, 318 of 444 hv devices at ff, 85 C and 301 at
-       ss, -40 C exceed 3.3 V (281 and 275 with held values alone), at most 3.69 V against 4.08 V
-       before.
+     - exposure bench on 0909ff3: at 3.6 V, 318 of 444 hv devices at ff, 85 C and 301 at ss, -40 C
+       exceed 3.3 V (281 and 275 with held values alone), at most 3.69 V against 4.08 V before.
+       ``make exposure`` on c6468d7, with the level shifters' supply-missing devices: 339 and 328 of
+       509 (302 and 295 held), at most 3.69 V and 3.66 V.
    * - F14
      - serious
      - A sampling ADC's capacitor on the outputs becomes part of C3 while it tracks (review V1).
@@ -334,6 +334,75 @@ of commit 91e1e4e on a clean clone (SIGNOFF PASS).
        shows what a 4 pF sampler behind a tgate and 500 Ohm does.
      - output_load at typical on 6d270d5: cutoff 442 kHz in track against 1.006 MHz, 4.45 dB of
        peaking, sampled error up to 63.4 mV of a 147 mV amplitude at 2.5 MHz sampling.
+
+Power sequencing
+----------------
+
+A review of the repaired filter ran the whole circuit through the supply sequences that a
+microcontroller goes through and found the faults P1 to P5. The rows below name the runs of the
+sequence and sequence_late benches on commit e5670a7 (core extracted, every other block on its
+schematic, 1 MHz band, code 32, logic in reset) at typical, slow and fast. A hold is the time until
+the tail current and the output common mode stay within 1% of their final values after the last
+supply is valid, less the 1.25 us start window; a case that has not settled 5 us after its supplies
+reads as at least 3.75 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - serious
+     - After a power cycle the start-up path did not kick again: the replica node kept its charge
+       through the outage, and the reference drain recharged from 0.5 uA alone. Hold needed at slow
+       5.7 us after 20 us at 0 V and 4.95 us after a 10 us dip to 1.5 V; 3.29 us at fast.
+     - Two diode-connected devices in tune_dac, xrearmdrain and xrearmline, empty the replica into
+       the reference drain and the unit line whenever either falls; both are off while the supply
+       holds (design notes, "Start-up path after an outage").
+     - Row sequence_hold at every corner: hold after the power cycle 0.418, 1.394 and 0.305 us, after
+       the dip 0.225, 0.974 and 0.300 us at typical, slow and fast. The planted fault
+       tests/faults/rearm_removed.patch removes both devices and fails the row.
+   * - P2
+     - serious
+     - With IREF valid 5 us after VDDA the output common mode drifts up without tail current, and
+       the hold needed exceeds 3 us, more for a later IREF.
+     - None here. The on-chip PTAT reference of the next step feeds the tail without IREF.
+     - Row sequence_hold_iref, in signoff/pending: neither the 5 us nor the 20 us case has settled
+       5 us after IREF at any corner, so each needs at least 3.75 us.
+   * - P3
+     - serious
+     - With VDDA up and VLOGIC at 0 V a latch node of every level_up floated mid-rail and both its
+       output inverters conducted: 2.1 mA from VDDA.
+     - xkeep in each level_up ties n2 to the input while y_b is high, so without VLOGIC the latch
+       rests with y low (design notes, "Level shifters with a supply missing").
+     - Row vlogic_missing_current: 9.37, 9.50 and 9.31 uA against 60 uA; row sequence_hold_late
+       with VLOGIC valid 5 us after VDDA: hold 1.021, 1.244 and 0.841 us. level_shift prints
+       up_vlogic_off_na for one shifter.
+   * - P4
+     - serious
+     - With VLOGIC valid and VDDA at 0 V, 49.7 uA flowed from VLOGIC into VDDA at fast, through each
+       level_up's pull-downs and the latch PMOS's drain junction. After a power cycle the gate line
+       of the first fix kept its charge, and 12.65 uA still flowed.
+     - xpass gives the pull-down gates VLOGIC only while VDDA is up, and xdrop empties the gate line
+       into VDDA when VDDA falls below it (design notes, "Gate line after a power cycle").
+     - Row vlogic_into_vdda, 15 to 19 us after VDDA reached 0 V in the power cycle: 0.0218, 0.0197 and
+       0.0255 uA against 1 uA. level_shift prints up_vdda_off_na for one shifter (c6468d7: at most
+       0.065 nA).
+   * - P5
+     - serious
+     - The start-up rows saw one cold start with all supplies together.
+     - The sequence bench runs the cycle record (supplies together on a 1 us ramp, a power cycle
+       with 20 us at 0 V, and a 10 us dip of VDDA to 1.5 V) and sequence_late the 100 us ramp, IREF
+       5 and 20 us late and VLOGIC 5 us late, each with its own row. A record that the kit's
+       isolbox diodes stall runs again with other solver settings (design notes).
+     - tests/test_sequence.py (known settling records, the current windows, the corner list, the
+       stall ladder); rows sequence_hold, sequence_hold_late, sequence_hold_iref,
+       vlogic_missing_current and vlogic_into_vdda at every corner. Supplies together on a 1 us
+       ramp: 1.218, 2.131 and 0.587 us; on a 100 us ramp: -0.959, -0.731 and -1.111 us.
 
 Crossings
 ---------

@@ -95,20 +95,40 @@ amplitude (typical, commit 6d270d5, extracted core).
 
 At a 3.6 V supply the switches, level shifters and inverters on VDDA carry the full supply between
 gate and channel, above the 3.3 V rating of hv gates, and at most 3.69 V at their switching edges
-(exposure runs of 0909ff3; the page below still holds the runs before the level shifters changed);
+(`make exposure` on c6468d7, 3.69 V at ff, 85 C and 3.66 V at ss, -40 C);
 doc/datasheet_exposure.rst lists every such device and the supply current of each block (`make
 exposure`).
 
-Hold RST_N low for at least 3 us after VDDA, VLOGIC and IREF are valid, so that the tuning DAC and
-the filter's common mode have settled before the offset trim starts. The logic starts the trim 20
-clock cycles (1.25 us) after the release in the 1 MHz and 5 MHz bands, 76 cycles in the 500 kHz band
-and 524 in the 100 kHz band. The startup bench runs the whole circuit from a 1 us supply ramp with
-the logic in reset and takes the time until the tail current and the output common mode stay within
-1% of their final values. Less the band's window, that is the hold the band needs, and it is longest
-in the 1 MHz band at the slow corner: 2.15 us, and 2.06 to 2.23 us over 20 mismatch samples there
-(rows startup_hold and startup_hold_mismatch, schematic blocks with the extracted core, CI run of
-91e1e4e). The 3 us hold leaves 0.77 us of margin over the worst sample, and every whole-circuit
-bench releases reset 3 us after its supply ramp. BAND must not change between reset release and DONE.
+Hold RST_N low for at least 3 us after the last of VDDA, VLOGIC and IREF is valid, so that the
+tuning DAC and the filter's common mode have settled before the offset trim starts. The logic starts
+the trim 20 clock cycles (1.25 us) after the release in the 1 MHz and 5 MHz bands, 76 cycles in the
+500 kHz band and 524 in the 100 kHz band. The startup bench runs the whole circuit from a 1 us supply
+ramp with the logic in reset and takes the time until the tail current and the output common mode
+stay within 1% of their final values. Less the band's window, that is the hold the band needs, and
+it is longest in the 1 MHz band at the slow corner: 2.15 us, and 2.06 to 2.23 us over 20 mismatch
+samples there (rows startup_hold and startup_hold_mismatch, schematic blocks with the extracted
+core, CI run of 91e1e4e). Every whole-circuit bench releases reset 3 us after its supply ramp.
+
+The same 3 us hold covers a VDDA that comes back after an outage or a dip, and a VLOGIC that comes up
+late. The sequence and sequence_late benches run these cases in the 1 MHz band with the logic in
+reset and print the hold each needs after its last supply is valid (runs of commit e5670a7, core
+extracted):
+
+| Sequence | Typical | Slow | Fast | Row |
+|---|---|---|---|---|
+| VDDA, VLOGIC and IREF together on a 1 us ramp | 1.22 us | 2.13 us | 0.59 us | sequence_hold |
+| All three together on a 100 us ramp | -0.96 us | -0.73 us | -1.11 us | sequence_hold_late |
+| Power cycle, VDDA and IREF 20 us at 0 V | 0.42 us | 1.39 us | 0.30 us | sequence_hold |
+| VDDA dip to 1.5 V for 10 us | 0.22 us | 0.97 us | 0.30 us | sequence_hold |
+| VLOGIC valid 5 us after VDDA | 1.02 us | 1.24 us | 0.84 us | sequence_hold_late |
+| IREF valid 5 or 20 us after VDDA | over 3.75 us | over 3.75 us | over 3.75 us | sequence_hold_iref (open) |
+| VDDA current while VLOGIC is at 0 V (at most 60 uA) | 9.37 uA | 9.50 uA | 9.31 uA | vlogic_missing_current |
+| Current from VLOGIC into VDDA held at 0 V (at most 1 uA) | 0.022 uA | 0.020 uA | 0.026 uA | vlogic_into_vdda |
+
+Bring IREF up with VDDA: without tail current the output common mode drifts up, and a late IREF
+needs more than 3 us of hold. That row stays open in `signoff/pending` until the on-chip reference
+feeds the tail. With VLOGIC missing every level shifter rests low, so no switch, code bit or
+comparator enable is on. BAND must not change between reset release and DONE.
 
 | BAND[1:0] | Band | Cycles to DONE |
 |---|---|---|
@@ -219,6 +239,8 @@ doc/model_sweep.rst, a tracked file, so commit or restore that file after a run.
 kit's isolbox, so the core's LVS stands as a 'tool:' row and `make lvs-core`, the kit's KLayout deck
 with the isolbox ring joined to NWell, stands in for it.
 
-It also holds the project's own row on CI time: `.ci/run` aims at 30 minutes on 8 cores, and its
-run of 91e1e4e took 2,025 s (14,181 s of CPU), so it misses that aim by about 225 s. The calibration
-transients are most of that time (doc/design_notes.rst, "CI time after the repairs").
+It also holds two of the project's own rows. One is the hold after a late IREF (above). The other
+is CI time: `.ci/run` aims at 30 minutes on 8 cores, and its run of 429e846 took 3,039 s (22,626 s of
+CPU). cal, noise and hd3 now share one calibration per corner, about 1,800 s of CPU less, and the
+calibration transients are still most of the time (doc/design_notes.rst, "CI time, still above its
+aim"). `.ci/run` prints each bench's CPU and wall time after the sign-off.
