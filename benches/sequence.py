@@ -330,4 +330,4 @@ def main():
 
 
 if __name__ == "__main__":
-    gb.run_bench("sequence", main)
+    gb.run_bench("sequence_late" if sys.argv[1:] == ["late"] else "sequence", main)

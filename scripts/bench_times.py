@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-LINE = re.compile(r"^bench time: (\S+), (\d+) s CPU, (\d+) s wall$")
+LINE = re.compile(r"^bench time: (.+), (\d+) s CPU, (\d+) s wall$")
 
 
 def gather(folder):
@@ -25,6 +25,8 @@ def gather(folder):
             name, cpu, wall = match.group(1), int(match.group(2)), int(match.group(3))
             runs, cpu_sum, wall_max = benches.get(name, (0, 0, 0))
             benches[name] = (runs + 1, cpu_sum + cpu, max(wall_max, wall))
+    if not benches:
+        raise ValueError("no command log in %s has a time line" % folder)
     return benches, untimed
 
 

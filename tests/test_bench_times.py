@@ -17,13 +17,14 @@ def test_known_runs(tmp_path):
     write_log(tmp_path / "spec/cal/typical", "calibration: code 28\nbench time: cal, 300 s CPU, 310 s wall\n")
     write_log(tmp_path / "spec/cal/slow", "bench time: cal, 250 s CPU, 400 s wall\n")
     write_log(tmp_path / "spec/noise/typical", "bench time: noise, 20 s CPU, 200 s wall\n")
+    write_log(tmp_path / "exposure", "bench time: exposure commit, 2 s CPU, 0 s wall\n")
     write_log(tmp_path / "spec/reset/typical", "PASS\n")
     benches, untimed = bench_times.gather(tmp_path)
-    assert benches == {"cal": (2, 550, 400), "noise": (1, 20, 200)}
+    assert benches == {"cal": (2, 550, 400), "noise": (1, 20, 200), "exposure commit": (1, 2, 0)}
     assert untimed == [tmp_path / "spec/reset/typical/command.log"]
     text = bench_times.table(benches)
     assert text.splitlines()[1].startswith("cal ")
-    assert text.splitlines()[-1].split() == ["all", "3", "570"]
+    assert text.splitlines()[-1].split() == ["all", "4", "572"]
 
 
 def test_order_is_by_cpu_whichever_comes_first(tmp_path):
@@ -36,6 +37,12 @@ def test_order_is_by_cpu_whichever_comes_first(tmp_path):
 def test_garbled_time_line_fails(tmp_path):
     write_log(tmp_path / "spec/cal/typical", "bench time: cal, many s CPU\n")
     with pytest.raises(ValueError, match="unreadable"):
+        bench_times.gather(tmp_path)
+
+
+def test_run_without_time_lines_fails(tmp_path):
+    write_log(tmp_path / "spec/reset/typical", "PASS\n")
+    with pytest.raises(ValueError, match="no command log"):
         bench_times.gather(tmp_path)
 
 
