@@ -30,7 +30,9 @@ schematic with estimated wire loads between blocks. The figures come from one ru
 clean clone with an empty HOME (commit 91e1e4e, `signoff run signoff/gemsaf.toml`: SIGNOFF PASS, 31
 of 31 rows and 3 of 3 faults), in the 1 MHz band unless the row names another. The corners are
 typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors wcs) and fast (ff,
-3.6 V, 85 C, bcs).
+3.6 V, 85 C, bcs). Since that run the start-up path re-arms after an outage and each level shifter
+gained three devices for a missing supply (doc/design_review.rst, P1 to P5); the table has not been
+rerun on them, and the supply sequences below name their own runs.
 
 | Figure | Specification | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
