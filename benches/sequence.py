@@ -24,10 +24,17 @@ PRINT_STEP_NS = 2.0
 DIP_V = 1.5
 # The kit's isolbox diodes are modelled for reverse bias, and where VDDA falls below the core's
 # nodes they conduct forward. Each record has stalled with a time step too small somewhere under
-# some solver setting at some corner: on a ramp, after a fall, or inside the dip. A record that
-# stalls is run again with the next settings; the figures come from the first that completes.
-ATTEMPTS = [{"gmin": None, "corners": False}, {"gmin": 1e-10, "corners": False},
-            {"gmin": None, "corners": True}, {"gmin": 1e-10, "corners": True}]
+# some solver setting at some corner: on a ramp, after a fall, or inside the dip, and the place
+# moves with the order of the netlist's elements. A record that stalls is run again with the next
+# settings; the figures come from the first that completes. None of the settings is coarse for a
+# hold read to 1% of a microamp or a current limit of a microamp.
+ATTEMPTS = [{"gmin": None, "corners": False, "options": ""},
+            {"gmin": 1e-10, "corners": False, "options": ""},
+            {"gmin": None, "corners": True, "options": ""},
+            {"gmin": None, "corners": True, "options": "abstol=1e-10"},
+            {"gmin": None, "corners": True, "options": "reltol=1e-3"},
+            {"gmin": None, "corners": True, "options": "method=trap"},
+            {"gmin": 1e-10, "corners": True, "options": "abstol=1e-10"}]
 # an edge of VDDA with corners, as gb.supply_ramp writes the calibration's ramp
 EDGE_CORNER_NS = 2.0
 EDGE_HOLD_US = 0.5
@@ -174,14 +181,18 @@ rusage time totiter traniter tranpoints tranaccept tranrejected
 """
 
 
-def deck(corner, record, gmin=None, corners=False):
-    return (gb.header(corner, klu=True, gmin=gmin) + sources(record, corners) + gb.analog("comp_idle")
+def deck(corner, record, gmin=None, corners=False, options=""):
+    extra = ".option %s\n" % options if options else ""
+    return (gb.header(corner, klu=True, gmin=gmin) + extra + sources(record, corners) + gb.analog("comp_idle")
             + analysis(record) + "\n.end\n")
 
 
 def attempt_words(attempt):
-    return "%s, %s" % ("gmin %g S" % attempt["gmin"] if attempt["gmin"] else "ngspice's gmin",
-                           "%g ns corners on the VDDA edges" % EDGE_CORNER_NS if attempt["corners"] else "plain VDDA edges")
+    words = ["gmin %g S" % attempt["gmin"] if attempt["gmin"] else "ngspice's gmin",
+             "%g ns corners on the VDDA edges" % EDGE_CORNER_NS if attempt["corners"] else "plain VDDA edges"]
+    if attempt["options"]:
+        words.append(attempt["options"])
+    return ", ".join(words)
 
 
 def run_attempts(corner, name, record, run):

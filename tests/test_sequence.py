@@ -217,3 +217,12 @@ def test_another_failure_is_not_retried(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError):
         sequence.run_attempts(CORNER, "cycle", sequence.RECORDS["cycle"], tmp_path)
     assert len(calls) == 1
+
+
+def test_later_settings_carry_their_options(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(spice, "run", stalling_run(3, calls))
+    sequence.run_attempts(CORNER, "cycle", sequence.RECORDS["cycle"], tmp_path)
+    assert len(calls) == 4
+    assert ".option abstol=1e-10\n" in calls[3] and "0.002u" in calls[3]
+    assert ".option abstol" not in calls[2]
