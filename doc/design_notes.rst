@@ -805,10 +805,23 @@ the stall at fast into the power-down fall; a relative tolerance of 1e-3 stalled
 slow. No one setting ran every record at every corner.
 
 Each record now runs under a fixed list of settings, and a record that stalls is run again under the
-next: ngspice's gmin; gmin 1e-10 S; ngspice's gmin with a corner every 2 ns along each VDDA edge and
-for 0.5 us after it; both. The bench prints which settings completed each record and keeps the log
-of each stall. On commit e5670a7 the cycle record completed first time at typical and slow and on
-the second settings at fast, and every late record completed first time.
+next. The bench prints which settings completed each record and keeps the log of each stall. On
+commit e5670a7, with four settings (ngspice's gmin; gmin 1e-10 S; ngspice's gmin with a corner every
+2 ns along each VDDA edge and for 0.5 us after it; both), the cycle record completed first time at
+typical and slow and on the second settings at fast, and every late record completed first time.
+
+The CI run of 007d74b, the same circuits and bench, stalled the slow cycle record under all four:
+on the first ramp, after the dip's fall (twice) and in the power-down fall. Its extracted core
+listed the same 40 wiring capacitors in another order: Magic writes them in an order that changes
+from run to run, and the order of the elements changes ngspice's path through a marginal step. The
+extraction now writes them sorted by net, so every run simulates the same netlist, and the list
+gained three settings that each completed the CI run's slow deck with its edge corners: an absolute
+current tolerance of 100 pA, a relative tolerance of 1e-3, and trapezoidal integration (a 5 ns step
+limit and a voltage tolerance of 10 uV completed it too). The last setting joins gmin 1e-10 S and
+100 pA. A hold read to 1% of a 1.2 uA tail and a current limit of 1 uA are far coarser than any of
+these tolerances. On commit 176ee2d, with the sorted extraction, the cycle record completed first
+time at typical and slow and on the second settings at fast, with the same holds as on e5670a7
+within 0.3 ns, and the re-arm fault read 3.75 us after the power cycle at every corner.
 
 Shared calibrations
 -------------------
@@ -860,6 +873,31 @@ sequence benches and their fault account for about 1,500 s of it, the level shif
 about a tenth of the whole-circuit transients, and the rest is not explained by any run here. The
 shared calibrations save about 1,800 s of CPU a run. With 8 cores and about 20,000 s of CPU, CI
 stays near 2,600 s, above the 1,800 s it aims at.
+
+``.ci/run`` on a clean clone of 007d74b, with the shared calibrations, took 3,157 s wall and 22,199 s
+of CPU, with six scratch runs of the sequence deck beside it in its last minutes, and failed on the re-arm fault
+(the slow cycle record stalled under every setting of that commit, below). Its bench time lines,
+summed by scripts/bench_times.py over the rows' runs and the faults' reruns:
+
+=============  ====  =========  ============
+Bench          Runs  CPU (s)    Longest wall
+=============  ====  =========  ============
+cal            25    9,104      401
+mismatch       20    2,398      131
+startup        23    2,184      288
+model          6     1,655      231
+idd            5     1,386      350
+sequence       6     963        419
+logic          2     936        269
+hd3            3     775        314
+sequence_late  3     726        164
+impulse        3     574        272
+overload       3     316        113
+noise          3     30         12
+=============  ====  =========  ============
+
+Each calibration of cal took 364 s of CPU on average there, against 310 s for the same deck on a
+machine half as busy, so a loaded machine adds about a sixth to every run's CPU time.
 
 What remains is the calibration transients. In the typical calibration of the 1 MHz band on
 429e846, 10,690 of 17,888 time points lie within 3 ns of an edge of the 16 MHz clock: the clock is a

@@ -365,7 +365,8 @@ reads as at least 3.75 us.
        holds (design notes, "Start-up path after an outage").
      - Row sequence_hold at every corner: hold after the power cycle 0.418, 1.394 and 0.305 us, after
        the dip 0.225, 0.974 and 0.300 us at typical, slow and fast. The planted fault
-       tests/faults/rearm_removed.patch removes both devices and fails the row.
+       tests/faults/rearm_removed.patch removes both devices and fails the row: the power cycle
+       has not settled 5 us after the supplies at any corner (sequence on 176ee2d with the patch).
    * - P2
      - serious
      - With IREF valid 5 us after VDDA the output common mode drifts up without tail current, and
