@@ -871,8 +871,9 @@ The CI run of 429e846 took 3,039 s wall and 22,626 s of CPU and failed on the re
 row then failed without it (the fast stall above). Its CPU is 8,445 s above that of 91e1e4e; the
 sequence benches and their fault account for about 1,500 s of it, the level shifters' devices for
 about a tenth of the whole-circuit transients, and the rest is not explained by any run here. The
-shared calibrations save about 1,800 s of CPU a run. With 8 cores and about 20,000 s of CPU, CI
-stays near 2,600 s, above the 1,800 s it aims at.
+shared calibrations took noise from 678 s to 24 s and hd3 from 1,058 s to 664 s of CPU over the
+three corners (the run of 61c40c6 against the CI run of 54273be below), and CI stays above the
+1,800 s it aims at.
 
 ``.ci/run`` on a clean clone of 007d74b, with the shared calibrations, took 3,157 s wall and 22,199 s
 of CPU, with six scratch runs of the sequence deck beside it in its last minutes, and failed on the re-arm fault
@@ -896,7 +897,13 @@ overload       3     316        113
 noise          3     30         12
 =============  ====  =========  ============
 
-Each calibration of cal took 364 s of CPU on average there, against 310 s for the same deck on a
+``.ci/run`` on a clean clone of 54273be, with the sorted extraction, passed in 2,874 s wall and
+21,340 s of CPU (SIGNOFF OPEN on gemsaf.toml, only sequence_hold_iref open, 4 of 4 faults caught):
+cal 8,807 s over 25 runs, startup 2,338, mismatch 2,155, model 1,714, idd 1,335, logic 966,
+sequence 724 over its 3 rows and 3 fault runs, sequence_late 711, hd3 664, impulse 516, overload
+284 and noise 24.
+
+Each calibration of cal took 364 s of CPU on average in the run of 007d74b, against 310 s for the same deck on a
 machine half as busy, so a loaded machine adds about a sixth to every run's CPU time.
 
 What remains is the calibration transients. In the typical calibration of the 1 MHz band on

@@ -242,7 +242,7 @@ kit's isolbox, so the core's LVS stands as a 'tool:' row and `make lvs-core`, th
 with the isolbox ring joined to NWell, stands in for it.
 
 It also holds two of the project's own rows. One is the hold after a late IREF (above). The other
-is CI time: `.ci/run` aims at 30 minutes on 8 cores, and its run of 429e846 took 3,039 s (22,626 s of
-CPU). cal, noise and hd3 now share one calibration per corner, about 1,800 s of CPU less, and the
+is CI time: `.ci/run` aims at 30 minutes on 8 cores, and its run on a clean clone of 54273be passed
+in 2,874 s (21,340 s of CPU), with cal, noise and hd3 sharing one calibration per corner. The
 calibration transients are still most of the time (doc/design_notes.rst, "CI time, still above its
 aim"). `.ci/run` prints each bench's CPU and wall time after the sign-off.
