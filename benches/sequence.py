@@ -120,18 +120,19 @@ def with_edge_corners(points, step_ns=EDGE_CORNER_NS, hold_us=EDGE_HOLD_US):
 
     result = [points[0]]
     for index, ((start, before), (end, after)) in enumerate(zip(points[:-1], points[1:])):
-        if before != after:
-            count = int(round((end - start) * 1000 / step_ns))
-            for k in range(1, count):
-                result.append((start + (end - start) * k / count,
-                               "(%s)+((%s)-(%s))*%d/%d" % (level_text(before), level_text(after), level_text(before), k, count)))
+        if before == after:
+            result.append((end, after))
+            continue
+        count = int(round((end - start) * 1000 / step_ns))
+        for k in range(1, count):
+            result.append((start + (end - start) * k / count,
+                           "(%s)+((%s)-(%s))*%d/%d" % (level_text(before), level_text(after), level_text(before), k, count)))
         result.append((end, after))
         following = points[index + 2][0] if index + 2 < len(points) else None
-        if before != after:
-            k = 1
-            while k * step_ns / 1000 < hold_us - 1e-9 and (following is None or end + k * step_ns / 1000 < following - 1e-9):
-                result.append((end + k * step_ns / 1000, after))
-                k += 1
+        k = 1
+        while k * step_ns / 1000 < hold_us - 1e-9 and (following is None or end + k * step_ns / 1000 < following - 1e-9):
+            result.append((end + k * step_ns / 1000, after))
+            k += 1
     return result
 
 
