@@ -660,30 +660,24 @@ the last supply is valid again. In the power cycle the supplies rise in 1 us, fa
 1 us, stay at 0 V for 20 us and rise again in 1 us; in the dip VDDA and the reference supply fall to
 1.5 V for 10 us with IREF on. The hold needed is the settling time less the 1.25 us start window.
 
-==========================================  ========  ============  ===========
-Case                                        Corner    Hold before   Hold after
-==========================================  ========  ============  ===========
-First power-up (startup bench)              slow      2.153 us      2.147 us
-First power-up (startup bench)              typical   1.226 us      1.206 us
-First power-up (startup bench)              fast      0.584 us      0.586 us
-Power cycle, 20 us at 0 V                   slow      5.7 us        1.663 us
-Power cycle, 20 us at 0 V                   typical   not run       0.693 us
-Power cycle, 20 us at 0 V                   fast      3.29 us       0.308 us
-Power cycle, 1 us at 0 V                    slow      not run       2.278 us
-VDDA dip to 1.5 V for 10 us                 slow      5.055 us      1.848 us
-VDDA dip to 1.5 V for 10 us                 typical   not run       -0.461 us
-VDDA dip to 1.5 V for 10 us                 fast      not run       -0.189 us
-IREF valid 5 us after VDDA                  slow      3.071 us      3.067 us
-IREF valid 20 us after VDDA                 slow      3.799 us      3.795 us
-==========================================  ========  ============  ===========
+The holds before the fix are the review's (5.7 us after the power cycle and 4.95 us after the dip
+at slow, 3.29 us after the power cycle at fast). After it, the first power-up comes from the startup
+bench on commit 29a2263 and the other cases from the sequence and sequence_late benches on commit
+176ee2d, with the core extracted and every other block on its schematic:
 
-At typical and fast a 1.5 V supply still holds udrain near its point, so the dip needs no kick and
-settles inside the start window. Every band stays within 3 us at every corner on the startup bench
-(worst 2.147 us at slow, 1.206 us at typical and 0.595 us at fast), the kick current after start-up
-stays below 1e-21 A, the DAC loop keeps 61.7, 59.6 and 57.2 degrees at slow, typical and fast, and
-tune_dac_dc gives the same figures as before at slow. A late IREF is not helped: with no tail current the
-output common mode drifts up, and its return, not the reference drain, sets the hold, which stays
-above 3 us until the on-chip reference removes the case.
+==========================================  ===========  ===========  ===========
+Hold needed                                 Typical      Slow         Fast
+==========================================  ===========  ===========  ===========
+First power-up, 1 MHz band (startup)        1.217 us     2.131 us     0.587 us
+Power cycle, 20 us at 0 V (sequence)        0.418 us     1.393 us     0.305 us
+VDDA dip to 1.5 V for 10 us (sequence)      0.225 us     0.973 us     0.300 us
+IREF valid 5 or 20 us after VDDA            over 3.75    over 3.75    over 3.75
+==========================================  ===========  ===========  ===========
+
+The kick current after start-up stays below 1e-21 A (startup, 29a2263), and the DAC loop keeps
+59.6, 61.7 and 57.2 degrees at typical, slow and fast (dac_loop, 29a2263). A late IREF is not
+helped: with no tail current the output common mode drifts up, and its return, not the reference
+drain, sets the hold, which stays above 3 us until the on-chip reference removes the case.
 
 Level shifters with a supply missing
 ------------------------------------
@@ -732,16 +726,16 @@ the input pins to 0 V, and leave VLOGIC ramped with the logic in reset. The leve
 prints the same cases for one shifter as up_vlogic_off_na, up_vlogic_off_y_v, up_vlogic_off_y_b_v
 and up_vdda_off_na.
 
-===============================  ========  ========  ========  =====
-Whole circuit, 1 MHz band        Corner    Before    After     Limit
-===============================  ========  ========  ========  =====
-VDDA current, VLOGIC at 0 V      typical   1282 uA   10.12 uA  60 uA
-VDDA current, VLOGIC at 0 V      slow      2078 uA   10.29 uA  60 uA
-VDDA current, VLOGIC at 0 V      fast      1728 uA   10.05 uA  60 uA
-Current into VDDA, VDDA at 0 V   typical   8.44 uA   -4 pA     1 uA
-Current into VDDA, VDDA at 0 V   slow      0.086 uA  -3 pA     1 uA
-Current into VDDA, VDDA at 0 V   fast      49.41 uA  0.55 nA   1 uA
-===============================  ========  ========  ========  =====
+Before the fix the review found 2.1 mA from VDDA with VLOGIC at 0 V and 49.7 uA into an unpowered
+VDDA at fast. After it, with xdrop in place of xleak (below), sequence_late and sequence on commit
+176ee2d give:
+
+==================================================  ========  ========  ========  =====
+Whole circuit, 1 MHz band                           Typical   Slow      Fast      Limit
+==================================================  ========  ========  ========  =====
+VDDA current while VLOGIC is at 0 V (vlogic_5us)    9.37 uA   9.50 uA   9.31 uA   60 uA
+Current into VDDA at 0 V after a power cycle        0.022 uA  0.020 uA  0.026 uA  1 uA
+==================================================  ========  ========  ========  =====
 
 VLOGIC still supplies 0.27 uA at fast with VDDA at 0 V, all of it kit buffer leakage, as before.
 The delays move by at most 0.07 ns, and both outputs still fall ahead of their rising partners
@@ -768,14 +762,14 @@ Gate line after a power cycle
 -----------------------------
 
 The sequence bench's cycle record, the first run of the level shifters through a whole power cycle,
-found 12.65 uA flowing from VLOGIC into the unpowered VDDA at the fast corner, against the 0.55 nA
-that a deck with VDDA held at 0 V from the start had shown (a scratch run of the cycle deck at fast
-with 429e846's level shifters). xpass turns off as VDDA falls, and the gate line it feeds kept its
+found current flowing from VLOGIC into the unpowered VDDA at the fast corner, where a deck with VDDA
+held at 0 V from the start had shown next to none. No commit holds that run: the cycle record of
+429e846 stalled at fast, and the run that showed it was a copy of that deck. xpass turns off as VDDA falls, and the gate line it feeds kept its
 charge at 1.06 V, since xleak, the off device that was to empty it, leaks far too little in 15 us.
 Each pull-down then still conducted from its logic-level source into its latch node and on through
 the latch PMOS's drain junction into the n-well on VDDA. xleak is replaced by xdrop, an NMOS from the
 gate line to VDDA with its gate on VLOGIC: it conducts whenever VDDA falls below the line, and is off
-while VDDA is up. The same scratch deck with only that change read 25 nA.
+while VDDA is up.
 
 On commit e5670a7 the cycle record (sequence bench) gives, with the core extracted and every other
 block on its schematic:
@@ -802,7 +796,8 @@ record. Where it stalls moves with any change of solver setting: the cycle recor
 same 1e-10 S stalled it 10 ns after the dip's fall, and at typical it stalled two late records on
 the first ramp. A corner every 2 ns along each VDDA edge, which cured the calibration's ramp, moved
 the stall at fast into the power-down fall; a relative tolerance of 1e-3 stalled the first ramp at
-slow. No one setting ran every record at every corner.
+slow. No one setting ran every record at every corner. These trials ran on copies of the bench's
+decks with one setting changed, which no commit holds; the ladder below is what the commits run.
 
 Each record now runs under a fixed list of settings, and a record that stalls is run again under the
 next. The bench prints which settings completed each record and keeps the log of each stall. On
@@ -815,7 +810,7 @@ on the first ramp, after the dip's fall (twice) and in the power-down fall. Its 
 listed the same 40 wiring capacitors in another order: Magic writes them in an order that changes
 from run to run, and the order of the elements changes ngspice's path through a marginal step. The
 extraction now writes them sorted by net, so every run simulates the same netlist, and the list
-gained three settings that each completed the CI run's slow deck with its edge corners: an absolute
+gained three settings that each completed a copy of the CI run's slow deck with its edge corners: an absolute
 current tolerance of 100 pA, a relative tolerance of 1e-3, and trapezoidal integration (a 5 ns step
 limit and a voltage tolerance of 10 uV completed it too). The last setting joins gmin 1e-10 S and
 100 pA. A hold read to 1% of a 1.2 uA tail and a current limit of 1 uA are far coarser than any of
@@ -847,10 +842,7 @@ noise                       229 s CPU, 398 s wall  326 s wall             8 s CP
 hd3                         357 s CPU, 611 s wall  522 s wall             254 s CPU, 542 s wall
 ==========================  =====================  =====================  ===================
 
-noise and hd3 wait for cal's calibration, so their wall time is cal's plus their own part. The same
-two decks of the typical calibration, with the level shifters of 3fbec73 and of 429e846 and run side
-by side, took 282 s and 311 s (20,018 and 20,226 time points), so the three devices added to each
-level shifter cost a tenth of every whole-circuit transient.
+noise and hd3 wait for cal's calibration, so their wall time is cal's plus their own part.
 
 The sequence benches added on commit e5670a7:
 
@@ -869,8 +861,8 @@ CI time, still above its aim
 
 The CI run of 429e846 took 3,039 s wall and 22,626 s of CPU and failed on the re-arm fault, whose
 row then failed without it (the fast stall above). Its CPU is 8,445 s above that of 91e1e4e; the
-sequence benches and their fault account for about 1,500 s of it, the level shifters' devices for
-about a tenth of the whole-circuit transients, and the rest is not explained by any run here. The
+sequence benches and their fault account for about 1,500 s of it, and the rest is not explained by
+any run of a commit here. The
 shared calibrations took noise from 678 s to 24 s and hd3 from 1,058 s to 664 s of CPU over the
 three corners (the run of 61c40c6 against the CI run of 54273be below), and CI stays above the
 1,800 s it aims at.

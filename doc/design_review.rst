@@ -387,7 +387,7 @@ reads as at least 3.75 us.
      - serious
      - With VLOGIC valid and VDDA at 0 V, 49.7 uA flowed from VLOGIC into VDDA at fast, through each
        level_up's pull-downs and the latch PMOS's drain junction. After a power cycle the gate line
-       of the first fix kept its charge, and 12.65 uA still flowed.
+       of the first fix kept its charge, and current still flowed (design notes).
      - xpass gives the pull-down gates VLOGIC only while VDDA is up, and xdrop empties the gate line
        into VDDA when VDDA falls below it (design notes, "Gate line after a power cycle").
      - Row vlogic_into_vdda, 15 to 19 us after VDDA reached 0 V in the power cycle: 0.0218, 0.0197 and
