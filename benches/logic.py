@@ -134,9 +134,9 @@ def search_deck(corner, band, filter_path):
 .param vlogic={corner["vlogic"]}
 .option method=gear reltol=1e-4
 
-* supply, 16 MHz clock with 1 ns edges, reset released between edges, band pins
+* supply, 16 MHz clock with 1 ns rising edges, reset released between edges, band pins
 Vlogic vlogic 0 {{vlogic}}
-Vclk clk_src 0 pulse(0 {{vlogic}} 0 1n 1n {gb.CLOCK_NS / 2 - 1:g}n {gb.CLOCK_NS:g}n)
+Vclk clk_src 0 {gb.CLOCK_WAVE}
 Rclk clk_src clk 1k
 Vrst rst_src 0 pwl(0 0 {RELEASE_NS:g}n 0 {RELEASE_NS + 1:g}n {{vlogic}})
 Rrst rst_src rst_n 1k

@@ -28,12 +28,17 @@ LOAD_PF = 0.50
 SUPPLY_RAMP_US = 1.0
 RESET_HOLD_US = 3.0
 RESET_RELEASE_US = SUPPLY_RAMP_US + RESET_HOLD_US + CLOCK_NS / 2 / 1000
-# The VDDA ramp is written as a corner every 2 ns up to 1.5 us, since each corner is a breakpoint:
-# the steps stay within 2 ns while the isolbox diodes turn on, where longer ones stall at
-# ff, 3.6 V, -40 C, and the transients may then take steps of up to 10 ns.
-RAMP_CORNER_NS = 2.0
-RAMP_CORNERS_UNTIL_US = 1.5
+# The VDDA ramp is written as a corner every 4 ns while it rises, since each corner is a breakpoint
+# after which ngspice cuts its step to a tenth of the interval: the steps stay under 2 ns while the
+# isolbox diodes turn on, where longer ones stall at ff, 3.6 V, -40 C, and the transients may then
+# take steps of up to 10 ns.
+RAMP_CORNER_NS = 4.0
+RAMP_CORNERS_UNTIL_US = 1.0
 MAX_STEP_NS = 10.0
+# The logic acts on rising clock edges only. The clock rises in 1 ns and falls over the rest of the
+# period, so that it has two corners a period in place of four: ngspice cuts its step to a tenth
+# after each corner, and the falling edge's corners took about a quarter of a calibration's points.
+CLOCK_WAVE = "pwl(0 0 1n {vlogic} %gn 0 r=0)" % CLOCK_NS
 RECORD = ("v(clk) v(rst_n) v(done) v(outp) v(outn) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) "
           "v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(comp) v(step) v(zero) "
           "v(xip.xcore.n1p) v(xip.xcore.n1n) v(xip.xcore.n2p) v(xip.xcore.n2n)")
@@ -153,12 +158,11 @@ Rinp inp_src inp_pin 1k
 Rinn inn_src inn_pin 1k
 """
     outputs = " ".join(LOGIC_OUTPUTS)
-    half_period = CLOCK_NS / 2
     supply_save = "i(Vdd)" if supply_record else ""
     supply_write = "wrdata supply.txt i(Vdd)" if supply_record else ""
     return header(corner, load_pf, klu=True) + pins(band, True) + inputs + f"""
-* 16 MHz clock with 1 ns edges, reset released between edges
-Vclk clk_src 0 pulse(0 {{vlogic}} 0 1n 1n {half_period - 1:g}n {CLOCK_NS:g}n)
+* 16 MHz clock with 1 ns rising edges, reset released between edges
+Vclk clk_src 0 {CLOCK_WAVE}
 Rclk clk_src clk 1k
 Vrst rst_src 0 pwl(0 0 {release:g}u 0 {release + 0.001:g}u {{vlogic}})
 Rrst rst_src rst_n 1k
