@@ -54,7 +54,14 @@ set half = $&half
 * Node ramp before the crossing
 set tpre = 300e-9
 
-foreach cm 1.3 0.37 2.0
+* The model decks set delay_only: they read the delays at 1.3 V alone, so the other common modes
+* and the enable and power-down cases are left out.
+set common_modes = ( 1.3 0.37 2.0 )
+if $?delay_only
+  set common_modes = ( 1.3 )
+end
+
+foreach cm $common_modes
   echo "common mode $cm V: static threshold by bisection"
   alter vcmp dc = $cm
   alter vcmn dc = $cm
@@ -154,38 +161,42 @@ foreach cm 1.3 0.37 2.0
   end
 end
 
-echo "enable with the input 2 mV above the threshold"
-alter vcmp dc = 1.3
-alter vcmn dc = 1.3
-alter vslope dc = 0
-let vp = ($vth_typ + 0.002)/2
-let vn = -($vth_typ + 0.002)/2
-alter voffp dc = $&vp
-alter voffn dc = $&vn
-alter venable dc = 0
-alter vstep dc = 1
-tran 50p 400n 0 200p
-let tout = -1
-meas tran tout when v(ylogic) = $half rise=1 > /dev/null
-let enable_ns = 1e9*(tout - 20.5e-9)
-echo enable_ns = $&enable_ns
+if $?delay_only
+  echo "delays only: enable and power-down cases left out"
+else
+  echo "enable with the input 2 mV above the threshold"
+  alter vcmp dc = 1.3
+  alter vcmn dc = 1.3
+  alter vslope dc = 0
+  let vp = ($vth_typ + 0.002)/2
+  let vn = -($vth_typ + 0.002)/2
+  alter voffp dc = $&vp
+  alter voffn dc = $&vn
+  alter venable dc = 0
+  alter vstep dc = 1
+  tran 50p 400n 0 200p
+  let tout = -1
+  meas tran tout when v(ylogic) = $half rise=1 > /dev/null
+  let enable_ns = 1e9*(tout - 20.5e-9)
+  echo enable_ns = $&enable_ns
 
-echo "enable with the input 2 mV below the threshold"
-let vp = ($vth_typ - 0.002)/2
-let vn = -($vth_typ - 0.002)/2
-alter voffp dc = $&vp
-alter voffn dc = $&vn
-tran 50p 400n 0 200p
-let glitch = vecmax(v(ylogic))
-echo enable_glitch_v = $&glitch
+  echo "enable with the input 2 mV below the threshold"
+  let vp = ($vth_typ - 0.002)/2
+  let vn = -($vth_typ - 0.002)/2
+  alter voffp dc = $&vp
+  alter voffn dc = $&vn
+  tran 50p 400n 0 200p
+  let glitch = vecmax(v(ylogic))
+  echo enable_glitch_v = $&glitch
 
-echo "powered down"
-alter vstep dc = 0
-tran 1n 400n
-meas tran idd avg i(vmeas) from=100n to=400n > /dev/null
-let idd_off = 1e9*idd
-let out_max = vecmax(v(out))
-echo idd_off_na = $&idd_off
-echo out_off_max_v = $&out_max
+  echo "powered down"
+  alter vstep dc = 0
+  tran 1n 400n
+  meas tran idd avg i(vmeas) from=100n to=400n > /dev/null
+  let idd_off = 1e9*idd
+  let out_max = vecmax(v(out))
+  echo idd_off_na = $&idd_off
+  echo out_off_max_v = $&out_max
+end
 .endc
 .end

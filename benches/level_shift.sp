@@ -40,7 +40,8 @@ xup_vd a_vd y_vd y_vd_b vlogic_vd vdd_vd 0 level_up
 .control
 set num_threads=1
 save a_up y_up y_up_b a_down y_down vdd vlogic i(vmeas_up) i(vmeas_down) i(vmeas_upl) y_va y_va_b i(vsupply_va) i(vmeas_vd)
-tran 5p 100n
+* A 25 ps step limit gives every delay within 2 ps of a 5 ps limit in a fifth of the time.
+tran 5p 100n 0 25p
 let half_low = v(vlogic)[0]/2
 let half_high = v(vdd)[0]/2
 meas tran t_a_rise when v(a_up) = $&half_low rise=1 > /dev/null

@@ -136,7 +136,7 @@ def search_deck(corner, band, filter_path):
 
 * supply, 16 MHz clock with 1 ns rising edges, reset released between edges, band pins
 Vlogic vlogic 0 {{vlogic}}
-Vclk clk_src 0 {gb.CLOCK_WAVE}
+Vclk clk_src 0 {gb.clock_wave()}
 Rclk clk_src clk 1k
 Vrst rst_src 0 pwl(0 0 {RELEASE_NS:g}n 0 {RELEASE_NS + 1:g}n {{vlogic}})
 Rrst rst_src rst_n 1k

@@ -28,6 +28,9 @@ LOAD_PF = 0.50
 SUPPLY_RAMP_US = 1.0
 RESET_HOLD_US = 3.0
 RESET_RELEASE_US = SUPPLY_RAMP_US + RESET_HOLD_US + CLOCK_NS / 2 / 1000
+# The clock starts four cycles before the reset release, since it reaches only the logic, which
+# ignores it in reset; each of its edges costs the supply ramp and the reset hold time points.
+CLOCK_START_CYCLES = int(RESET_RELEASE_US * 1000 / CLOCK_NS) - 4
 # The VDDA ramp is written as a corner every 4 ns while it rises, since each corner is a breakpoint
 # after which ngspice cuts its step to a tenth of the interval: the steps stay under 2 ns while the
 # isolbox diodes turn on, where longer ones stall at ff, 3.6 V, -40 C, and the transients may then
@@ -35,10 +38,6 @@ RESET_RELEASE_US = SUPPLY_RAMP_US + RESET_HOLD_US + CLOCK_NS / 2 / 1000
 RAMP_CORNER_NS = 4.0
 RAMP_CORNERS_UNTIL_US = 1.0
 MAX_STEP_NS = 10.0
-# The logic acts on rising clock edges only. The clock rises in 1 ns and falls over the rest of the
-# period, so that it has two corners a period in place of four: ngspice cuts its step to a tenth
-# after each corner, and the falling edge's corners took about a quarter of a calibration's points.
-CLOCK_WAVE = "pwl(0 0 1n {vlogic} %gn 0 r=0)" % CLOCK_NS
 RECORD = ("v(clk) v(rst_n) v(done) v(outp) v(outn) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) "
           "v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(comp) v(step) v(zero) "
           "v(xip.xcore.n1p) v(xip.xcore.n1n) v(xip.xcore.n2p) v(xip.xcore.n2n)")
@@ -48,6 +47,15 @@ LOGIC_OUTPUTS = (["code%d" % b for b in range(5, -1, -1)] + ["half"]
                  + ["trim%d" % b for b in range(5, -1, -1)] + ["zero", "cal", "step", "comp_en"])
 # the logic harness buffers these, DONE's included, in this order
 HARNESS_OUTPUTS = LOGIC_OUTPUTS + ["done"]
+
+
+def clock_wave(start_cycles=0):
+    """The 16 MHz clock from start_cycles periods on, rising in 1 ns and falling over the rest of the period.
+
+    The logic acts on rising edges only. Two corners a period in place of four take out the falling
+    edge's time points: ngspice cuts its step to a tenth of the interval after each corner.
+    """
+    return "pwl(0 0 1n {vlogic} %gn 0 r=0 td=%gn)" % (CLOCK_NS, start_cycles * CLOCK_NS)
 
 
 def start_window_us(band):
@@ -162,7 +170,7 @@ Rinn inn_src inn_pin 1k
     supply_write = "wrdata supply.txt i(Vdd)" if supply_record else ""
     return header(corner, load_pf, klu=True) + pins(band, True) + inputs + f"""
 * 16 MHz clock with 1 ns rising edges, reset released between edges
-Vclk clk_src 0 {CLOCK_WAVE}
+Vclk clk_src 0 {clock_wave(CLOCK_START_CYCLES)}
 Rclk clk_src clk 1k
 Vrst rst_src 0 pwl(0 0 {release:g}u 0 {release + 0.001:g}u {{vlogic}})
 Rrst rst_src rst_n 1k

@@ -288,10 +288,19 @@ echo "threshold_mv = $&threshold"
         return self.found[code]
 
 
-def plain_deck(corner, folder, name, figures):
-    """One of the project's plain decks, under this corner's header."""
-    text = (ROOT / "benches" / (name + ".sp")).read_text().split("\n", 1)[1]
+def plain_deck(corner, folder, name, figures, flags=()):
+    """One of the project's plain decks, under this corner's header, with control variables set from flags."""
+    text = with_flags((ROOT / "benches" / (name + ".sp")).read_text().split("\n", 1)[1], flags, name)
     return spice.values(spice.run(plain_header(corner) + text, folder, name), figures)
+
+
+def with_flags(text, flags, name):
+    """Deck text with a set line for each flag at the top of its one .control block."""
+    if not flags:
+        return text
+    if text.count("\n.control\n") != 1:
+        raise spice.SimulationError("%s.sp has no single .control block for its flags" % name)
+    return text.replace("\n.control\n", "\n.control\n" + "".join("set %s\n" % flag for flag in flags))
 
 
 def model_header():
@@ -418,7 +427,7 @@ def comparator_parameters(corner, folder, full_table=True):
     offset = plain_deck(corner, folder, "offset_sample", ["offset_mv", "comparator_mv"])
 
     print("parameters: release and decision delays", flush=True)
-    delays = plain_deck(corner, folder, "comparator_delay", ["delay_ns", "delay5_ns"])
+    delays = plain_deck(corner, folder, "comparator_delay", ["delay_ns", "delay5_ns"], flags=["delay_only"])
     delays.update(plain_deck(corner, folder, "level_shift", ["up_rise_ns"]))
     return {"table": table, "offset": offset, "delays": delays}
 

@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import filter_model as fm  # noqa: E402
 import model_decks as md  # noqa: E402
+import spice  # noqa: E402
 
 DIVIDER_RUN = CASES / "divider_dc_typical.txt"
 CORNER = {"corner": "typical", "header": "/corner/header.spice", "netlist": "/corner/cells.spice", "vdd": 3.3}
@@ -270,3 +271,22 @@ def test_trim_chunks_bisect_each_code_once_with_its_bits():
     assert "alter vtrim0 dc = 3.3" in control and "alter vtrim2 dc = 3.3" in control
     assert "alter vtrim1 dc = 0" in control and "alter vtrim5 dc = 0" in control
     assert control.count("repeat 24") == 1 and 'echo "code 5 threshold $threshold mV"' in control
+
+
+def test_flags_are_set_at_the_top_of_the_control_block():
+    text = "* deck\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+    assert md.with_flags(text, ["delay_only"], "deck") == "* deck\nv1 a 0 1\n.control\nset delay_only\nop\n.endc\n.end\n"
+    assert md.with_flags(text, [], "deck") == text
+
+
+@pytest.mark.parametrize("text", ["* deck\nv1 a 0 1\n.end\n", "* deck\n.control\nop\n.endc\n.control\nop\n.endc\n"])
+def test_flags_without_a_single_control_block_fail(text):
+    with pytest.raises(spice.SimulationError):
+        md.with_flags(text, ["delay_only"], "deck")
+
+
+def test_comparator_delay_deck_leaves_its_other_cases_out_on_delay_only():
+    text = (ROOT / "benches/comparator_delay.sp").read_text()
+    flagged = md.with_flags(text.split("\n", 1)[1], ["delay_only"], "comparator_delay")
+    assert flagged.index("set delay_only") < flagged.index("if $?delay_only")
+    assert "set common_modes = ( 1.3 )" in text and "foreach cm $common_modes" in text
