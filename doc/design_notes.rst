@@ -906,3 +906,68 @@ d_cosim. Longer clock edges were not tried: the logic's bridge reads the clock a
 around its threshold, and in the 5 MHz band a nanosecond is 1.6% of the sample instant. The project's own row cal_mismatch calibrates 20
 mismatch samples, about 6,000 s of CPU, and its samples stay. signoff/pending keeps the row
 ci:wall_time.
+
+Clock, supply ramp and delays
+-----------------------------
+
+Four changes to the benches shorten the runs; no circuit changed.
+
+- The clock that the calibration and logic benches give the logic rises in 1 ns and falls over the
+  rest of the period, a PWL with two corners a period in place of a pulse with four. The logic acts
+  on rising edges only, and each rising edge keeps its 1 ns ramp and its time points. A quiet period
+  of the calibration takes 12 time points, at 0, 0.1, 0.3, 0.7 and 1 ns and then doubling steps
+  (the typical calibration of the CI run of e5492d3 below).
+- The calibration's clock starts four cycles before the reset release, since it reaches only the
+  logic, which ignores it in reset.
+- The supply ramp has a corner every 4 ns while VDDA rises, up to 1 us, in place of every 2 ns up
+  to 1.5 us. After each corner ngspice takes a tenth of the interval and doubles it, so the steps
+  across the ramp stay under 1.6 ns.
+- The mismatch and model benches run comparator_delay with the flag delay_only, which leaves out the
+  0.37 V and 2.0 V common modes and the enable and power-down cases that they do not read, and
+  level_shift takes steps of up to 25 ps in place of 5 ps. The delays that the model decks read
+  are printed to 10 ps, and mismatch sample 1 reads 0.91 ns and 4.20 ns and a model error of
+  +1.616% both in the CI run of e5492d3 and in the stopped CI run of 6cf7dc0, before the change.
+
+``.ci/run`` on a clean clone of e5492d3 passed in 2,457 s wall and 17,814 s of CPU (SIGNOFF OPEN on
+gemsaf.toml, only sequence_hold_iref open, 4 of 4 faults caught). Its bench time lines against those
+of the CI run of 29a2263:
+
+=============  ====  ===================  ===================
+Bench          Runs  CPU, 29a2263 (s)     CPU, e5492d3 (s)
+=============  ====  ===================  ===================
+cal            25    7,758                7,033
+model          6     1,604                1,465
+mismatch       20    2,012                1,457
+startup        23    2,037                1,440
+idd            5     1,136                1,242
+logic          2     917                  807
+hd3            3     637                  796
+sequence_late  3     649                  677
+impulse        3     482                  667
+sequence       6     661                  645
+overload       3     266                  318
+noise          3     23                   30
+all            102   18,182               16,577
+=============  ====  ===================  ===================
+
+The two runs did not see the same machine: impulse and overload, whose decks did not change, took
+38% and 20% more CPU in the run of e5492d3, and impulse's runs there spent 250 to 335 s of wall time
+on 199 to 247 s of CPU, so the host gave each core less than in the run of 29a2263. Within the run
+of e5492d3 a calibration of cal took 244 to 303 s of CPU, a mismatch sample 67 to 81 s, and a
+start-up run at slow 209 s. Its figures agree with the runs before it: the 1 MHz band's calibrated
+error is +0.632% at typical and -1.357% at slow, the start-up hold at slow 2.1319 us, and the
+sequence rows' worst holds 2.1312 us and 1.2439 us, with 9.5036 uA from VDDA without VLOGIC and
+0.0255 uA into an unpowered VDDA.
+
+A digital clock was tried in copies of the calibration deck, which no commit holds: a d_source of
+clock edges into d_cosim, and the same with an analog corner 1 ps after each rising edge. Both
+stopped at the end of the first search trial with a time reversal in the Icarus shim and then a
+time step too small. ngspice processes the clock event inside an analog step, d_cosim then hands
+the logic's output back from within that step, and the step is taken back after the logic has run
+past it. The clock stays an analog source into the logic's bridge.
+
+What is left is a floor of the method. Of the 11,322 time points that the typical calibration of
+the CI run of e5492d3 recorded, about 1,300 lie in the supply ramp, 500 in the reset hold, 2,500 in
+the offset trim and 7,100 in the search, where a quiet clock period takes 12 points and a period
+with a trial's release or sample up to 330. The 20 samples of cal_mismatch are about 5,600 s of the CPU, the rows stay as they are,
+and CI stays above the 1,800 s it aims at; signoff/pending keeps the row ci:wall_time.

@@ -27,12 +27,11 @@ body effect and fit a 3.0 V supply at -40 C.
 
 The filter core is the extracted layout (capacitance only, `make pex`); every other block is its
 schematic with estimated wire loads between blocks. The figures come from one run of `.ci/run` on a
-clean clone with an empty HOME (commit 91e1e4e, `signoff run signoff/gemsaf.toml`: SIGNOFF PASS, 31
-of 31 rows and 3 of 3 faults), in the 1 MHz band unless the row names another. The corners are
-typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, resistors and capacitors wcs) and fast (ff,
-3.6 V, 85 C, bcs). Since that run the start-up path re-arms after an outage and each level shifter
-gained three devices for a missing supply (doc/design_review.rst, P1 to P5); the table has not been
-rerun on them, and the supply sequences below name their own runs.
+clean clone with an empty HOME (commit e5492d3, `signoff run signoff/gemsaf.toml`: SIGNOFF OPEN, 35
+of 36 rows and 4 of 4 faults; the open row is the hold after a late IREF, below), in the 1 MHz band
+unless the row names another. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C,
+resistors and capacitors wcs) and fast (ff, 3.6 V, 85 C, bcs). The supply sequences below name
+their own runs.
 
 | Figure | Specification | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
@@ -46,15 +45,15 @@ rerun on them, and the supply sequences below name their own runs.
 | Passband peaking | at most 1 dB | 0.000 dB | 0.031 dB | 0.000 dB | cal |
 | VDDA current, 5 MHz band, comparator off | at most 60 uA at typical | 20.9 uA | | | idd |
 | Cutoff error after calibration, 5 MHz band | within ±5% | -0.45% | -0.71% | +0.47% | idd |
-| Late ringing over peak, every band, codes 0 and 63 | at most 0.01 | 3.3e-6 | 2.0e-6 | 3.0e-5 | impulse |
-| Tuning DAC loop phase margin | at least 45 deg | 59.6 deg | 61.6 deg | 57.2 deg | dac_loop |
+| Late ringing over peak, every band, codes 0 and 63 | at most 0.01 | 3.3e-6 | 1.1e-6 | 3.0e-5 | impulse |
+| Tuning DAC loop phase margin | at least 45 deg | 59.6 deg | 61.7 deg | 57.2 deg | dac_loop |
 | Overload recovery, 1 V for 2 us, codes 0 and 63 | at most 20 periods | 4.75 | 5.33 | 4.24 | overload |
-| Reset hold needed, worst band (project row) | at most 3 us | 1.23 us | 2.15 us | 0.59 us | startup |
+| Reset hold needed, worst band (project row) | at most 3 us | 1.22 us | 2.13 us | 0.60 us | startup |
 | Reset hold needed, 20 mismatch samples at slow (project row) | at most 3 us | | 2.06 to 2.23 us | | startup |
-| Calibrated error with mismatch, 20 samples at typical | within ±6% | -1.67% to +0.44% | | | cal |
-| Offset of core plus comparator before trim, 20 samples | within the trim's ±22 mV | -10.5 to +16.6 mV | | | offset_sample |
+| Calibrated error with mismatch, 20 samples at typical | within ±6% | -1.99% to +0.16% | | | cal |
+| Offset of core plus comparator before trim, 20 samples | within the trim's ±22 mV | -11.6 to +14.4 mV | | | offset_sample |
 | Model against the extracted core | within ±3% | -1.13% | -1.26% | -0.89% | model |
-| Calibrated error on the model, 20 mismatch samples | within ±6% | +0.59% to +2.51% | | | mismatch |
+| Calibrated error on the model, 20 mismatch samples | within ±6% | -0.06% to +2.15% | | | mismatch |
 | Logic bench failures around the model, every band | 0 | 0 | | | logic |
 | Outputs unknown after reset, Icarus, every band | 0 | 0 | | | reset |
 | Logic routing violations, stock OpenROAD flow | 0 | 0 | | | flow |
@@ -62,7 +61,8 @@ rerun on them, and the supply sequences below name their own runs.
 
 The crossings kept as rows calibrate at ss, 3.0 V, 85 C (code 54, -0.55% in the 1 MHz band; +2.21%
 in the 5 MHz band) and at ff, 3.6 V, -40 C (code 4, -0.66%; -3.12% at code 1 in the 5 MHz band).
-The stretch row (±2%) is met at every corner. The other crossings, run once outside CI before the
+The stretch row (±2%) is met at every corner. The mismatch samples are other chips than in the runs
+before commit c6468d7, whose new level-shifter devices shift the draws of every block below them. The other crossings, run once outside CI before the
 level shifters and the comparator's enable were changed, are in doc/design_review.rst. The model,
 mismatch, logic, reset and flow rows are part of the same CI run; the model and mismatch rows take
 their parameters from block simulations of the extracted core and the schematics of the other
@@ -242,7 +242,8 @@ kit's isolbox, so the core's LVS stands as a 'tool:' row and `make lvs-core`, th
 with the isolbox ring joined to NWell, stands in for it.
 
 It also holds two of the project's own rows. One is the hold after a late IREF (above). The other
-is CI time: `.ci/run` aims at 30 minutes on 8 cores, and its run on a clean clone of 54273be passed
-in 2,874 s (21,340 s of CPU), with cal, noise and hd3 sharing one calibration per corner. The
-calibration transients are still most of the time (doc/design_notes.rst, "CI time, still above its
-aim"). `.ci/run` prints each bench's CPU and wall time after the sign-off.
+is CI time: `.ci/run` aims at 30 minutes on 8 cores, and its run on a clean clone of e5492d3 passed
+in 2,457 s (17,814 s of CPU), with cal, noise and hd3 sharing one calibration per corner. The
+calibration transients are still most of the time (doc/design_notes.rst, "Clock, supply ramp and
+delays"). `.ci/run` prints each bench's CPU and wall time after the sign-off. Last, it lists the
+two cells of the fourth-order variant, in_buffer and core4, which are not built yet.
