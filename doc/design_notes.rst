@@ -921,7 +921,9 @@ Four changes to the benches shorten the runs; no circuit changed.
   logic, which ignores it in reset.
 - The supply ramp has a corner every 4 ns while VDDA rises, up to 1 us, in place of every 2 ns up
   to 1.5 us. After each corner ngspice takes a tenth of the interval and doubles it, so the steps
-  across the ramp stay under 1.6 ns.
+  across the ramp stay under 1.6 ns. At ff, 3.6 V, -40 C, where the longer steps stalled, the CI
+  run of e5492d3 calibrated the 1 and 5 MHz bands (cal and idd), and ``signoff sim`` on 28ca17c ran
+  hd3 (-54.15 dBc at code 4) and startup in every band (hold 0.75 us) there without a stall.
 - The mismatch and model benches run comparator_delay with the flag delay_only, which leaves out the
   0.37 V and 2.0 V common modes and the enable and power-down cases that they do not read, and
   level_shift takes steps of up to 25 ps in place of 5 ps. The delays that the model decks read
