@@ -178,7 +178,7 @@ other runs sharing the machine's cores:
 one saved sweep (each `make cal` saves its calibrated sweep there). `make review` records the
 design-review runs, `make blocks` runs every block bench at every corner, and `make cal-bands` runs
 the calibration in every band at every corner (the 100 kHz band at 0 C and 70 C at the slow and fast corners, the ends of its specified range). `.ci/run` installs what CI needs, builds the logic,
-runs the tests and `signoff run` on every configuration in `signoff/` at once, and prints `signoff/pending` and its wall and CPU time. `signoff sim signoff/gemsaf.toml output_load --corner typical` runs the output load bench, the outputs driving an unbuffered ADC sampler (500 Ohm, a transmission gate and 4 pF per side) in track and sampled at 2.5 times the cutoff; no row judges its figures. `make datasheet`
+runs `signoff run` on every configuration in `signoff/` at once with the tests beside them, and prints `signoff/pending` and its wall and CPU time. `signoff sim signoff/gemsaf.toml output_load --corner typical` runs the output load bench, the outputs driving an unbuffered ADC sampler (500 Ohm, a transmission gate and 4 pF per side) in track and sampled at 2.5 times the cutoff; no row judges its figures. `make datasheet`
 makes the datasheet's runs in every band at every corner, collects their figures into
 run/datasheet/figures.json and draws its plots. The datasheet runs and `make exposure` start only on
 a clean tree (no changed file and no untracked file outside run/ and build/) and record the commit
