@@ -22,7 +22,7 @@ run_temp = $(if $(TEMP),$(TEMP),$(call corner_temp,$(CORNER)))
 run_name = $(CORNER)_$(run_temp)C_$(BAND)
 
 REVIEW_BENCHES := core_step trial_history cal_offset comparator_delay comparator_cin comparator_trim
-BLOCK_BENCHES := comparator_delay comparator_trim comparator_cin level_shift bias_op tune_dac_dc divider_dc input_select_tran logic_harness
+BLOCK_BENCHES := comparator_delay comparator_trim comparator_cin level_shift bias_op ptat_dc ptat_start tune_dac_dc divider_dc input_select_tran logic_harness
 
 .PHONY: all rtl cal noise hd3 f3db test check-args clean review blocks cal-bands layout drc lvs-core pex pex-ac mismatch-benches dac-loop model model-sweep reset-test flow exposure datasheet-runs datasheet-collect datasheet-plots datasheet
 
