@@ -86,6 +86,7 @@ alter vsupply dc = $vdd_corner
 option temp=-40
 op
 set nref_m40 = "$&i(v.xptat.vfeed)"
+set vr_m40 = "$&v(xptat.src)"
 let nref_m40_ua = i(v.xptat.vfeed)*1e6
 let vdda_m40_ua = -i(vsupply)*1e6
 let vds_m1_m40 = v(xptat.na)
@@ -108,6 +109,7 @@ echo "vds_copy_bottom_m40 = $&vds_copy_bottom_m40"
 option temp=27
 op
 set nref_27 = "$&i(v.xptat.vfeed)"
+set vr_27 = "$&v(xptat.src)"
 let nref_27_ua = i(v.xptat.vfeed)*1e6
 let vdda_27_ua = -i(vsupply)*1e6
 let vds_m1_27 = v(xptat.na)
@@ -130,6 +132,7 @@ echo "vds_copy_bottom_27 = $&vds_copy_bottom_27"
 option temp=85
 op
 set nref_85 = "$&i(v.xptat.vfeed)"
+set vr_85 = "$&v(xptat.src)"
 let nref_85_ua = i(v.xptat.vfeed)*1e6
 let vdda_85_ua = -i(vsupply)*1e6
 let vds_m1_85 = v(xptat.na)
@@ -155,5 +158,13 @@ let slope_error_pct = (ratio/ideal - 1)*100
 echo "ratio_85_m40 = $&ratio"
 echo "ratio_ideal = $&ideal"
 echo "slope_error_pct = $&slope_error_pct"
+
+* The voltage across xr shows the core's own slope; the rest is the resistor's TC.
+let vr_ratio = $vr_85/$vr_m40
+let vr_slope_error_pct = (vr_ratio/ideal - 1)*100
+let resistor_part_pct = (ratio/vr_ratio - 1)*100
+echo "vr_ratio_85_m40 = $&vr_ratio"
+echo "vr_slope_error_pct = $&vr_slope_error_pct"
+echo "resistor_part_pct = $&resistor_part_pct"
 .endc
 .end
