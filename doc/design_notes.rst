@@ -971,3 +971,95 @@ the CI run of e5492d3 recorded, about 1,300 lie in the supply ramp, 500 in the r
 the offset trim and 7,100 in the search, where a quiet clock period takes 12 points and a period
 with a trial's release or sample up to 330. The 20 samples of cal_mismatch are about 5,600 s of the CPU, the rows stay as they are,
 and CI stays above the 1,800 s it aims at; signoff/pending keeps the row ci:wall_time.
+
+PTAT core, first cut
+--------------------
+
+circuits/ptat.sp is a self-biased reference whose current is proportional to absolute
+temperature, for the tuning DAC's chain (architecture, "Temperature after calibration"). It is a
+block with its own benches only: gemsaf_analog does not instantiate it yet, and the DAC chain still
+takes IREF through the bias block.
+
+An hv NMOS pair in weak inversion, one unit (``xm1``, 48 um by 1.2 um) against eight (``xm2``), runs
+at 0.5 uA a branch, and an rppd resistor of 110 kOhm in the wide side's source carries UT ln 8, 54.8
+mV at 27 C. Both bulks sit on VSS, so the voltage is UT ln K without n, and a threshold offset of
+the pair enters divided by n. A cascoded PMOS mirror forces equal branch currents, and a third PMOS
+at twice its size copies 1 uA into a reference diode and a cascode gate built as in
+circuits/bias.sp, so every nref mirror of tune_dac copies it unchanged. Both mirrors have
+low-voltage cascodes with their own bias branches of 0.125 uA each: ``vcn`` is one pair and one
+cascode gate-source voltage, so the wide device's drain sits at the unit diode's voltage and the two
+see the same DIBL but for the PTAT drop; ``vcp`` leaves 0.31 to 0.51 V across the mirror devices.
+For the start-up, an 8 um by 8 um MIM capacitor from VDDA lifts a node ``ready`` with every rise of
+the supply, and two switches on ``ready`` pull the mirror gate and ``vcp`` low until current reaches
+the unit diode, whose quarter copy ``xsn`` then empties ``ready``. Nothing pulls ``ready`` up in
+steady state, so the start-up draws only leakage.
+
+=============  =====  ==========================================================
+Port           Dir    Function
+=============  =====  ==========================================================
+nref           out    gate of the 6 um by 6 um reference diode, carrying the PTAT current
+ncas           out    cascode gate, one cascode VGS above nref, as in bias
+vdd            in     VDDA, 3.0 to 3.6 V
+vss            in     ground
+=============  =====  ==========================================================
+
+The figures below come from ``signoff sim signoff/gemsaf.toml BENCH --corner typical,slow,fast``
+on 046dff1 with a clean tree: ptat_dc for the currents, slope, supply and headroom, ptat_start with
+``--at temp=-40,27,85`` and ``--at vdd=3.0,3.6`` for the start-up, and ptat_dc with ``--samples 20``
+at typical for mismatch. Each corner's own supply and temperature apply unless a row says otherwise.
+
+================================================  ========  ========  ========
+Figure (run on 046dff1)                           typical   slow      fast
+================================================  ========  ========  ========
+nref current at the corner (ptat_dc), uA          0.998     0.712     1.311
+nref current at -40 / 27 / 85 C (ptat_dc), uA     0.785     0.712     0.874
+                                                  0.998     0.906     1.112
+                                                  1.177     1.069     1.311
+I(85 C) / I(-40 C) (ptat_dc), ideal 1.536         1.500     1.501     1.500
+slope error of the current (ptat_dc), %           -2.35     -2.32     -2.35
+slope error of the resistor voltage (ptat_dc), %  -0.32     -0.28     -0.35
+current from 3.0 to 3.6 V (ptat_dc), %            +0.066    +0.048    +0.114
+VDDA current, 1 uA output included (ptat_dc), uA  2.28      1.63      3.00
+lowest VDS of the pair, xm2 at 85 C (ptat_dc), V  0.392     0.429     0.353
+lowest VSD of the mirror, xm3 at -40 C, V         0.329     0.309     0.353
+lowest VSD of a PMOS cascode, xmc3 at 85 C, V     0.424     0.487     0.359
+VSD of the output cascode at 3.0 V (ptat_dc), V   0.985     0.932     1.035
+worst settling to 1% (ptat_start), us             0.75      0.84      0.74
+start-up current at the end (ptat_start), pA      1.4       0.53      4.1
+================================================  ========  ========  ========
+
+The settling time runs from VDDA's return to its full value until the nref current stays within
+1% of its final value; the worst of the power-up, the cycle to 0 V for 20 us and the dip to 1.5 V
+for 10 us, over -40, 27 and 85 C and over 3.0 and 3.6 V. The core keeps running through the dip,
+at 0.29 to 1.01 uA. The start-up current is the worst over the same runs, at 85 C.
+
+Over 20 mismatch samples at typical, the ratio I(85 C) / I(-40 C) has a sigma of 0.68% (1.485
+to 1.524), the slope error spans -3.31% to -0.80%, and the current at 27 C has a sigma of 1.4%.
+
+The current's slope is 2.3% below ideal PTAT at every corner. The voltage across the resistor is
+within 0.35% of PTAT; the rest, 2.0%, is rppd's temperature coefficient of 170 ppm/K, which
+the current follows as 1/R. The aim of about 2% is met only in that sense: the core adds 0.3%.
+
+PTAT mirror mismatch
+^^^^^^^^^^^^^^^^^^^^
+
+The first cut (57d118d) ran the PMOS mirror in moderate inversion (20 um by 2 um, 50 nA a square)
+and gave a sigma of 1.55% in I(85 C) / I(-40 C) over the 20 samples at typical, against an aim of
+about 1%. A threshold offset between the mirror devices changes their current ratio by gm/ID times
+the offset, and gm/ID falls with temperature, so the offset bends the slope as the pair's does; it
+does not merely scale ln K. Copies of the deck with the mismatch of one group of devices at a time,
+which no commit holds, showed the mirror as the largest part, ahead of the pair. The mirror and its copies now run in
+strong inversion (4 um by 8 um, 1 uA a square), with 0.68% in all. A trial with 72 um2 devices,
+which no commit holds, gave less mismatch but slowed the mirror gate and the start-up, so the
+devices stayed at 32 um2.
+
+What is left
+^^^^^^^^^^^^
+
+- Feed the whole DAC chain from the PTAT core: the unit reference, ncas, the line follower's sink
+  and the start-up path's replica sink, with IREF kept for the comparator only (review T1).
+- Resize tune_dac's kick, pull-up and compensation for 0.71 uA at slow and count this block's
+  start in the start window (review T2).
+- The 5 MHz band's blend of PTAT and constant current (review T4), and the drift-span rows at
+  every corner and over 20 samples (review T3, T5).
+- The start-up has been shown on 1 us edges only; ramps up to 100 us are still to run.
