@@ -47,9 +47,9 @@ xref nref nref vss vss sg13_hv_nmos w=6u l=6u ng=1 ; reference diode as in bias,
 * start-up
 * The capacitor lifts ready with every rise of VDDA, from 0 V or from a dip. ready then pulls the
 * mirror gate and vcp low until current reaches the xm1 diode, whose copy xsn empties ready
-* and holds it at VSS. Nothing pulls ready up in steady state, so the start-up draws no current.
+* and holds it at VSS. Nothing pulls ready up in steady state, so the start-up draws only leakage.
 xcready vdd ready cap_cmim w=8u l=8u ; about 100 fF, several times the load on ready
-xsn ready na vss vss sg13_hv_nmos w=12u l=1.2u ng=1 ; xm1 at a quarter, 0.125 uA empties ready within about 1 us
+xsn ready na vss vss sg13_hv_nmos w=12u l=1.2u ng=1 ; xm1 at a quarter, sinks up to 0.125 uA and empties ready within about 1 us
 xkick1 nb ready kick vss sg13_hv_nmos w=1u l=1u ng=1 ; pulls the mirror gate low
 xkick2 vcp ready kick vss sg13_hv_nmos w=1u l=1u ng=1 ; opens the PMOS cascodes
 * The ptat_start bench reads the start-up current at this zero-volt probe.
