@@ -978,7 +978,7 @@ PTAT core, first cut
 --------------------
 
 circuits/ptat.sp is a self-biased reference whose current is proportional to absolute
-temperature, for the tuning DAC's chain (architecture, "Temperature after calibration"). It is a
+temperature, for the tuning DAC's chain, so that the cutoff holds over temperature after the search. It is a
 block with its own benches only: gemsaf_analog does not instantiate it yet, and the DAC chain still
 takes IREF through the bias block.
 
@@ -1059,9 +1059,9 @@ What is left
 ^^^^^^^^^^^^
 
 - Feed the whole DAC chain from the PTAT core: the unit reference, ncas, the line follower's sink
-  and the start-up path's replica sink, with IREF kept for the comparator only (review T1).
+  and the start-up path's replica sink, with IREF kept for the comparator only.
 - Resize tune_dac's kick, pull-up and compensation for 0.71 uA at slow and count this block's
-  start in the start window (review T2).
-- The 5 MHz band's blend of PTAT and constant current (review T4), and the drift-span rows at
-  every corner and over 20 samples (review T3, T5).
+  start in the start window.
+- The 5 MHz band's blend of PTAT and constant current, and the drift-span rows at every corner
+  and over 20 samples.
 - The start-up has been shown on 1 us edges only; ramps up to 100 us are still to run.

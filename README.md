@@ -247,3 +247,8 @@ in 2,457 s (17,814 s of CPU), with cal, noise and hd3 sharing one calibration pe
 calibration transients are still most of the time (doc/design_notes.rst, "Clock, supply ramp and
 delays"). `.ci/run` prints each bench's CPU and wall time after the sign-off. Last, it lists the
 two cells of the fourth-order variant, in_buffer and core4, which are not built yet.
+
+circuits/ptat.sp, a reference current proportional to absolute temperature, is built and shown by
+its own block benches (ptat_dc and ptat_start, doc/design_notes.rst, "PTAT core, first cut"), but
+the top level does not use it yet: the tuning DAC still takes IREF, so the calibrated cutoff still
+follows temperature as a constant tuning current gives it.
