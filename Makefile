@@ -24,7 +24,7 @@ run_name = $(CORNER)_$(run_temp)C_$(BAND)
 REVIEW_BENCHES := core_step trial_history cal_offset comparator_delay comparator_cin comparator_trim
 BLOCK_BENCHES := comparator_delay comparator_trim comparator_cin level_shift bias_op ptat_dc ptat_start tune_dac_dc divider_dc input_select_tran logic_harness
 
-.PHONY: all rtl cal noise hd3 f3db test check-args clean review blocks cal-bands layout drc lvs-core pex pex-ac mismatch-benches dac-loop model model-sweep reset-test flow exposure datasheet-runs datasheet-collect datasheet-plots datasheet
+.PHONY: all rtl cal noise hd3 drift f3db test check-args clean review blocks cal-bands layout drc lvs-core pex pex-ac mismatch-benches dac-loop model model-sweep reset-test flow exposure datasheet-runs datasheet-collect datasheet-plots datasheet
 
 all: rtl pex model
 
@@ -181,7 +181,7 @@ flow:
 # -40 C to 125 C (SG13G2 Process Specification, section 1.2).
 TEMP_MIN := -40
 TEMP_MAX := 125
-ARGUMENT_GOALS := check-args cal noise hd3
+ARGUMENT_GOALS := check-args cal noise hd3 drift
 without_number_characters = $(subst .,,$(subst -,,$(subst 0,,$(subst 1,,$(subst 2,,$(subst 3,,$(subst 4,,$(subst 5,,$(subst 6,,$(subst 7,,$(subst 8,,$(subst 9,,$(1)))))))))))))
 one_of = $(if $(filter-out 1,$(words $(2))),$(1) '$(2)' is not one word; give one of $(3),$(if $(filter $(2),$(3)),,$(1) '$(2)' is unknown; give one of $(3)))
 temp_error = $(if $(filter-out 1,$(words $(TEMP))),TEMP '$(TEMP)' is not one word; give a temperature in C, \
@@ -201,6 +201,11 @@ $(error $(strip $(temp_error)))
 endif
 endif
 
+# The drift bench runs at the ends of each band's temperature range, so it takes no TEMP.
+ifneq ($(and $(filter drift,$(MAKECMDGOALS)),$(TEMP)),)
+$(error TEMP '$(TEMP)' does not apply to drift, which runs at the ends of each band's temperature range)
+endif
+
 check-args:
 	@echo "arguments: $(CORNER) corner, $(run_temp) C, $(BAND) band"
 
@@ -215,6 +220,21 @@ cal noise hd3: check-args rtl pex
 	@python3 scripts/keep_run.py $@ $(BAND) $(CORNER) $(run_temp) build/$@/$(run_name) run/$@/$(run_name) -- \
 		signoff sim signoff/gemsaf.toml $@ --samples 0 --corner $(CORNER) --at temp=$(run_temp) \
 		--at band=$(call band_index,$(BAND)) --out build/$@/$(run_name)
+
+# drift span over temperature at one corner, without a calibration
+# Every band runs unless BAND is given on the command line; signoff binds no row on the bench,
+# so its exit status is the bench's own.
+DRIFT_OUT ?= build/drift
+drift_band = $(if $(filter command line,$(origin BAND)),$(BAND),)
+drift_name = $(CORNER)$(if $(drift_band),_$(drift_band),)
+
+drift: pex
+	@echo "drift: $(CORNER) corner, $(if $(drift_band),$(drift_band) band,every band)"
+	@mkdir -p $(DRIFT_OUT)
+	@signoff sim -j 1 signoff/gemsaf.toml drift --samples 0 --corner $(CORNER) \
+		$(if $(drift_band),--at band=$(call band_index,$(drift_band)),) --out $(DRIFT_OUT)/$(drift_name) \
+		> $(DRIFT_OUT)/$(drift_name).log 2>&1 || { tail -n 20 $(DRIFT_OUT)/$(drift_name).log >&2; exit 1; }
+	@grep -h -E "^(drift:|bench time:|[a-z_]+_(100KHZ|500KHZ|1MHZ|5MHZ) = )" $(DRIFT_OUT)/$(drift_name)/spec/drift/*/command.log
 
 # design-review runs at the typical corner, kept under run/review
 review: rtl

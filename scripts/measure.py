@@ -1,10 +1,11 @@
 """Gemsaf measurements.
 
 Figures taken from simulation results: cutoff, peaking and attenuation from
-an AC sweep, HD3 from a transient, integrated noise, late ringing, and the
-cutoff error. Every function checks its input and raises ValueError on a
-missing, empty, non-finite, non-monotonic or too short record; none returns
-a zero in place of a figure it could not take.
+an AC sweep, HD3 from a transient, integrated noise, late ringing, the
+cutoff error and the cutoff's drift over temperature. Every function checks
+its input and raises ValueError on a missing, empty, non-finite,
+non-monotonic or too short record; none returns a zero in place of a figure
+it could not take.
 """
 
 import math
@@ -335,6 +336,21 @@ def cutoff_error_pct(fc, target):
     fc = _number("fc", fc, positive=True)
     target = _number("target", target, positive=True)
     return 100.0 * (fc / target - 1.0)
+
+
+def drift_span_pct(cutoffs):
+    """Largest over smallest of the cutoffs on one code, less one, in percent."""
+    array = _vector("cutoffs", cutoffs, least=2)
+    if np.any(array <= 0):
+        raise ValueError(f"cutoffs must be positive, and one is {array[np.argmax(array <= 0)]:g}")
+    return 100.0 * (float(array.max()) / float(array.min()) - 1.0)
+
+
+def drift_pct(fc_from, fc_to):
+    """Signed drift from one cutoff to another, in percent of the first."""
+    fc_from = _number("fc_from", fc_from, positive=True)
+    fc_to = _number("fc_to", fc_to, positive=True)
+    return 100.0 * (fc_to / fc_from - 1.0)
 
 
 def worst(values, sense):

@@ -82,3 +82,39 @@ def test_the_corner_gives_the_temperature_when_temp_is_not_given(tmp_path):
     result = make(tree, "check-args", "CORNER=fast", environment={"TEMP": str(tmp_path)})
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == "arguments: fast corner, 85 C, 1MHZ band"
+
+
+# drift
+
+@pytest.mark.parametrize("argument, message", [
+    ("TEMP=27", "TEMP '27' does not apply to drift"),
+    ("CORNER=nokit", "CORNER 'nokit' is unknown"),
+    ("BAND=2MHZ", "BAND '2MHZ' is unknown"),
+    ("BAND=1MHZ 5MHZ", "BAND '1MHZ 5MHZ' is not one word"),
+])
+def test_drift_refuses_a_wrong_argument_before_anything_is_written(tmp_path, argument, message):
+    tree = clean_tree(tmp_path)
+    result = make(tree, "drift", argument)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert sorted(path.name for path in tree.iterdir()) == ["Makefile", "rtl"]
+
+
+def drift_commands(tmp_path, *arguments):
+    """The commands that make drift would run, on a tree with the extraction's sources."""
+    tmp_path.mkdir()
+    tree = clean_tree(tmp_path)
+    for name in ("layout/core.py", "circuits/core.sp"):
+        (tree / name).parent.mkdir(exist_ok=True)
+        shutil.copy(ROOT / name, tree / name)
+    result = make(tree, "-n", "drift", *arguments)
+    assert result.returncode == 0, result.stderr
+    commands = result.stdout.replace("\\\n", " ").splitlines()
+    return [line for line in commands if "signoff sim" in line][0]
+
+
+def test_drift_runs_every_band_unless_one_is_given(tmp_path):
+    command = drift_commands(tmp_path / "every")
+    assert "--corner typical" in command and "--at band" not in command
+    command = drift_commands(tmp_path / "one", "CORNER=slow", "BAND=5MHZ")
+    assert "--corner slow" in command and "--at band=3" in command

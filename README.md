@@ -177,7 +177,7 @@ other runs sharing the machine's cores:
 `make f3db CSV=run/ac.csv` prints the cutoff of
 one saved sweep (each `make cal` saves its calibrated sweep there). `make review` records the
 design-review runs, `make blocks` runs every block bench at every corner, and `make cal-bands` runs
-the calibration in every band at every corner (the 100 kHz band at 0 C and 70 C at the slow and fast corners, the ends of its specified range). `.ci/run` installs what CI needs, builds the logic,
+the calibration in every band at every corner (the 100 kHz band at 0 C and 70 C at the slow and fast corners, the ends of its specified range). `make drift CORNER=slow` runs the drift bench at one corner: no calibration, an .ac of every band at the ends of its temperature range on the code that a recorded calibration found, and each band's drift span (BAND=5MHZ runs one band). `.ci/run` installs what CI needs, builds the logic,
 runs `signoff run` on every configuration in `signoff/` at once with the tests beside them, and prints `signoff/pending` and its wall and CPU time. `signoff sim signoff/gemsaf.toml output_load --corner typical` runs the output load bench, the outputs driving an unbuffered ADC sampler (500 Ohm, a transmission gate and 4 pF per side) in track and sampled at 2.5 times the cutoff; no row judges its figures. `make datasheet`
 makes the datasheet's runs in every band at every corner, collects their figures into
 run/datasheet/figures.json and draws its plots. The datasheet runs and `make exposure` start only on
