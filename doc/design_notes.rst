@@ -1065,3 +1065,63 @@ What is left
 - The 5 MHz band's blend of PTAT and constant current, and the drift-span rows at every corner
   and over 20 samples.
 - The start-up has been shown on 1 us edges only; ramps up to 100 us are still to run.
+
+Drift span over temperature
+---------------------------
+
+The search sets the code at the temperature of the start-up, and the tuning DAC takes IREF's
+constant 1 uA, so the followers' gm, and with it the cutoff, falls as the chip warms. The drift
+span is the largest over the smallest cutoff on one code over the band's temperature range, less
+one: -40 to 85 C, and 0 to 70 C in the 100 kHz band. It needs no calibration, so benches/drift.py
+measures it in about ten seconds a band.
+
+For each band, the bench holds the logic at the code that a recorded calibration found at the
+corner (the cal runs of 91e1e4e that doc/datasheet.rst names; every band and corner has one), with
+the half-LSB cell on as after the search, and runs the .ac of the whole analog part, as the cal
+bench does at the code found, at both ends of the range. The corner's process, supply and passives
+stay as they are; only the temperature moves. The corner header sets the temperature with
+``.temp``, and ngspice takes the last ``.temp`` card and lets it override ``.option temp=``, so the
+bench adds its own ``.temp`` after the header. It reads back the temperature that ngspice printed
+for each analysis and fails when it differs from the one asked for, or when the .ac record is
+missing, garbled or short of the 10 kHz to 50 MHz sweep. The span and the signed drift from the cold
+end to the hot end are ``measure.drift_span_pct`` and ``measure.drift_pct``.
+
+You run one corner with ``make drift CORNER=slow`` (every band, or one with ``BAND=5MHZ``), or all
+three with::
+
+    signoff sim -j 2 signoff/gemsaf.toml drift --corner typical,slow,fast --samples 0 --out DIR
+
+The bench prints, per band, ``code_BAND``, ``temp_cold_c_BAND`` and ``temp_hot_c_BAND`` as ngspice
+ran them, ``fc_cold_hz_BAND``, ``fc_hot_hz_BAND``, ``drift_span_pct_BAND`` and ``drift_pct_BAND``.
+The figures below come from that command on a clean tree of commit c8ab429.
+
+=========  ===========  ======================  ======================  ======================
+Band       Range, C     Typical, tt 3.3 V       Slow, ss 3.0 V wcs      Fast, ff 3.6 V bcs
+=========  ===========  ======================  ======================  ======================
+100 kHz    0 to 70      27.9% (code 25)         27.4% (code 25)         28.1% (code 28)
+500 kHz    -40 to 85    50.9% (code 26)         50.6% (code 17)         51.4% (code 31)
+1 MHz      -40 to 85    43.9% (code 28)         43.6% (code 20)         44.3% (code 31)
+5 MHz      -40 to 85    27.0% (code 24)         26.3% (code 24)         27.5% (code 24)
+=========  ===========  ======================  ======================  ======================
+
+=======  ===========================  ===========================  ===========================
+Band     Typical, cold / hot          Slow, cold / hot             Fast, cold / hot
+=======  ===========================  ===========================  ===========================
+100 kHz  106.85 / 83.56 kHz, -21.8%   95.44 / 74.88 kHz, -21.5%    125.99 / 98.34 kHz, -21.9%
+500 kHz  622.9 / 412.7 kHz, -33.7%    487.5 / 323.6 kHz, -33.6%    753.7 / 497.8 kHz, -33.9%
+1 MHz    1.2292 / 0.8542 MHz, -30.5%  0.9864 / 0.6867 MHz, -30.4%  1.4460 / 1.0019 MHz, -30.7%
+5 MHz    5.618 / 4.424 MHz, -21.3%    4.964 / 3.930 MHz, -20.8%    6.405 / 5.024 MHz, -21.6%
+=======  ===========================  ===========================  ===========================
+
+The second table gives the cutoffs at the cold and hot ends and the signed drift from the cold end
+to the hot end. At the end where a corner calibrated (-40 C at slow, 85 C at fast, 0 C and 70 C in
+the 100 kHz band), the bench gives the datasheet's calibrated cutoffs again to their last digit. At
+typical, the 1 MHz band lies +22.9% and -14.6% from its target at the two ends and the 5 MHz band
++12.4% and -11.5%. A constant current into followers in weak inversion gives a span of T_hot /
+T_cold - 1, 53.6% from -40 to 85 C and 25.6% from 0 to 70 C: the 500 kHz band comes closest, and
+the 5 MHz band, in moderate inversion, drifts least. Each band spans about the same at every corner.
+
+The budget is at most 3% in the three lower bands and 4% in the 5 MHz band, so today's circuit
+spans 7 to 17 times its budget. No row binds these figures yet: the drift-span rows will bind
+them at every corner, and over 20 mismatch samples at typical, once the tuning reference tracks
+temperature.
