@@ -931,30 +931,33 @@ Four changes to the benches shorten the runs; no circuit changed.
   +1.616% both in the CI run of e5492d3 and in the stopped CI run of 6cf7dc0, before the change.
 
 ``.ci/run`` on a clean clone of e5492d3 passed in 2,457 s wall and 17,814 s of CPU (SIGNOFF OPEN on
-gemsaf.toml, only sequence_hold_iref open, 4 of 4 faults caught). Its bench time lines against those
-of the CI run of 29a2263:
+gemsaf.toml, only sequence_hold_iref open, 4 of 4 faults caught). On a clean clone of 0ef4141, with
+the same benches and the unit tests run beside the sign-off, it passed in 2,168 s wall and 16,016 s
+of CPU with the same verdicts, on a machine that ran nothing else. Their bench time lines against
+those of the CI run of 29a2263:
 
-=============  ====  ===================  ===================
-Bench          Runs  CPU, 29a2263 (s)     CPU, e5492d3 (s)
-=============  ====  ===================  ===================
-cal            25    7,758                7,033
-model          6     1,604                1,465
-mismatch       20    2,012                1,457
-startup        23    2,037                1,440
-idd            5     1,136                1,242
-logic          2     917                  807
-hd3            3     637                  796
-sequence_late  3     649                  677
-impulse        3     482                  667
-sequence       6     661                  645
-overload       3     266                  318
-noise          3     23                   30
-all            102   18,182               16,577
-=============  ====  ===================  ===================
+=============  ====  ===================  ===================  ===================
+Bench          Runs  CPU, 29a2263 (s)     CPU, e5492d3 (s)     CPU, 0ef4141 (s)
+=============  ====  ===================  ===================  ===================
+cal            25    7,758                7,033                6,502
+model          6     1,604                1,465                1,358
+mismatch       20    2,012                1,457                1,264
+startup        23    2,037                1,440                1,288
+idd            5     1,136                1,242                1,040
+logic          2     917                  807                  739
+hd3            3     637                  796                  672
+sequence_late  3     649                  677                  575
+impulse        3     482                  667                  557
+sequence       6     661                  645                  584
+overload       3     266                  318                  317
+noise          3     23                   30                   28
+all            102   18,182               16,577               14,924
+=============  ====  ===================  ===================  ===================
 
-The two runs did not see the same machine: impulse and overload, whose decks did not change, took
-38% and 20% more CPU in the run of e5492d3, and impulse's runs there spent 250 to 335 s of wall time
-on 199 to 247 s of CPU, so the host gave each core less than in the run of 29a2263. Within the run
+The runs of 29a2263 and e5492d3 did not see the same machine: impulse and overload, whose decks did
+not change, took 38% and 20% more CPU in the run of e5492d3, and impulse's runs there spent 250 to
+335 s of wall time on 199 to 247 s of CPU, so the host gave each core less than in the run of
+29a2263. Within the run
 of e5492d3 a calibration of cal took 244 to 303 s of CPU, a mismatch sample 67 to 81 s, and a
 start-up run at slow 209 s. Its figures agree with the runs before it: the 1 MHz band's calibrated
 error is +0.632% at typical and -1.357% at slow, the start-up hold at slow 2.1319 us, and the
@@ -971,8 +974,9 @@ past it. The clock stays an analog source into the logic's bridge.
 What is left is a floor of the method. Of the 11,322 time points that the typical calibration of
 the CI run of e5492d3 recorded, about 1,300 lie in the supply ramp, 500 in the reset hold, 2,500 in
 the offset trim and 7,100 in the search, where a quiet clock period takes 12 points and a period
-with a trial's release or sample up to 330. The 20 samples of cal_mismatch are about 5,600 s of the CPU, the rows stay as they are,
-and CI stays above the 1,800 s it aims at; signoff/pending keeps the row ci:wall_time.
+with a trial's release or sample up to 330. The 20 samples of cal_mismatch are about 5,300 s of the
+CPU in the run of 0ef4141, the rows stay as they are, and CI stays above the 1,800 s it aims at;
+signoff/pending keeps the row ci:wall_time.
 
 PTAT core, first cut
 --------------------
