@@ -933,8 +933,10 @@ Four changes to the benches shorten the runs; no circuit changed.
 ``.ci/run`` on a clean clone of e5492d3 passed in 2,457 s wall and 17,814 s of CPU (SIGNOFF OPEN on
 gemsaf.toml, only sequence_hold_iref open, 4 of 4 faults caught). On a clean clone of 0ef4141, with
 the same benches and the unit tests run beside the sign-off, it passed in 2,168 s wall and 16,016 s
-of CPU with the same verdicts, on a machine that ran nothing else. Their bench time lines against
-those of the CI run of 29a2263:
+of CPU with the same verdicts, on a machine that ran nothing else, and on a clean clone of f3529ed,
+which changed only documents, in 2,103 s wall and 15,163 s of CPU (cal 5,821 s over its 25 runs, the
+20 samples of cal_mismatch 4,701 s). The bench time lines of e5492d3 and 0ef4141 against those of
+the CI run of 29a2263:
 
 =============  ====  ===================  ===================  ===================
 Bench          Runs  CPU, 29a2263 (s)     CPU, e5492d3 (s)     CPU, 0ef4141 (s)
@@ -974,9 +976,9 @@ past it. The clock stays an analog source into the logic's bridge.
 What is left is a floor of the method. Of the 11,322 time points that the typical calibration of
 the CI run of e5492d3 recorded, about 1,300 lie in the supply ramp, 500 in the reset hold, 2,500 in
 the offset trim and 7,100 in the search, where a quiet clock period takes 12 points and a period
-with a trial's release or sample up to 330. The 20 samples of cal_mismatch are about 5,300 s of the
-CPU in the run of 0ef4141, the rows stay as they are, and CI stays above the 1,800 s it aims at;
-signoff/pending keeps the row ci:wall_time.
+with a trial's release or sample up to 330. The 20 samples of cal_mismatch are 4,700 to 5,300 s of
+the CPU in the runs of 0ef4141 and f3529ed, the rows stay as they are, and CI stays above the
+1,800 s it aims at; signoff/pending keeps the row ci:wall_time.
 
 PTAT core, first cut
 --------------------

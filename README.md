@@ -242,8 +242,8 @@ kit's isolbox, so the core's LVS stands as a 'tool:' row and `make lvs-core`, th
 with the isolbox ring joined to NWell, stands in for it.
 
 It also holds two of the project's own rows. One is the hold after a late IREF (above). The other
-is CI time: `.ci/run` aims at 30 minutes on 8 cores, and its run on a clean clone of 0ef4141 passed
-in 2,168 s (16,016 s of CPU), with cal, noise and hd3 sharing one calibration per corner. The
+is CI time: `.ci/run` aims at 30 minutes on 8 cores, and its run on a clean clone of f3529ed passed
+in 2,103 s (15,163 s of CPU), with cal, noise and hd3 sharing one calibration per corner. The
 calibration transients are still most of the time (doc/design_notes.rst, "Clock, supply ramp and
 delays"). `.ci/run` prints each bench's CPU and wall time after the sign-off. Last, it lists the
 two cells of the fourth-order variant, in_buffer and core4, which are not built yet.
