@@ -6,7 +6,8 @@ ADC, on IHP SG13G2. The core is a differential NMOS source follower with an embe
 inductor, a C-L-C ladder in one current-reused branch per side, so one tail current sets all three
 poles. After reset the IP trims its own offset, and a successive-approximation search picks the
 6-bit code of that current that puts the cutoff within 5% of 100 kHz, 500 kHz, 1 MHz or 5 MHz, as
-BAND[1:0] selects. Every figure below is taken on the code that this search found in the same run.
+BAND[1:0] selects, at the temperature of the start-up. Every figure below is taken on the code that
+this search found in the same run.
 
 .. figure:: core_layout.png
    :width: 60%
@@ -42,7 +43,8 @@ Pins
      - filter output
    * - IREF
      - in
-     - 1 uA into the pin
+     - 1 uA into the pin, from a source whose compliance ends at VDDA; the start-up holds are shown
+       with no capacitance on the pin
      - reference current
    * - CLK
      - in
@@ -137,9 +139,17 @@ Start-up and calibration
 
 Bring up VDDA, VLOGIC and IREF, with CLK running, and hold RST_N low for at least 3 us after the
 last of the three is valid, so that the tuning DAC and the filter's common mode have settled before
-the offset trim starts. Bring IREF up with VDDA, not after it. A start-up path in the tuning DAC charges its reference drain until the DAC nears its
+the offset trim starts. That hold is shown with no capacitance on the IREF pin: every bench feeds
+IREF from an ideal current source. Bring IREF up with VDDA, not after it. A start-up path in the tuning DAC charges its reference drain until the DAC nears its
 point and then switches itself off; the start-up figures are under Results. Feed IREF from a source whose compliance ends at VDDA. Set BAND[1:0] before the release,
 and do not change it until DONE rises.
+
+Capacitance on the IREF pin delays the start-up as a late IREF does. The 1 uA first charges it to
+the pin's working voltage, which takes about C x 1.8 V / 1 uA: the pin sits at 1.61 V at typical,
+1.82 V at slow and 1.41 V at fast (bias_op on commit 7bc52f3, bias schematic, 1 uA into the pin).
+With 5 pF on the pin that is 7 to 9 us, longer than the late IREF in the sequence table below, so
+the 3 us hold is too short and the calibration runs while the bias still settles, which no run of
+this IP has shown to meet its 5%.
 
 The startup bench runs the whole circuit from a 1 us supply ramp with the logic held in reset and
 times how long after the ramp the core's tail current and the output common mode take to stay within
@@ -223,7 +233,17 @@ Each trial rests on one pair of taps, releases a differential step of 1.8% of VD
 3.3 V) on a clock edge, and samples the comparator a fixed number of cycles later. After the sixth
 trial a half-LSB cell is switched on, DONE rises, and the comparator and divider are switched off.
 The filter input then returns to INP and INN, and CODE[5:0] and DONE hold until the next reset.
-The signal on INP and INN is ignored until DONE.
+The signal on INP and INN is ignored until DONE. When DONE rises, switching off the comparator and
+divider moves the tail bias, which then settles again; let it settle before you use the output. The
+comparator takes its bias from the reference line that the tuning DAC copies. No bench of this IP
+times that settling.
+
+The search sets the code at the temperature of the start-up, and the tuning current is constant, so
+the calibrated cutoff then follows temperature: on the code found at 27 C the 1 MHz band's cutoff
+lies +22.9% at -40 C and -14.6% at 85 C, about 0.3% per degree on average (drift bench, typical,
+core extracted, every other block on its schematic, commit c8ab429; doc/design_notes.rst, "Drift
+span over temperature"). Reset the IP to calibrate again when the temperature has moved since the
+last calibration.
 
 .. list-table:: Band timing at 16 MHz, in clock cycles counted from the release of RST_N
    :header-rows: 1

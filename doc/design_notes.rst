@@ -1131,3 +1131,33 @@ The budget is at most 3% in the three lower bands and 4% in the 5 MHz band, so t
 spans 7 to 17 times its budget. No row binds these figures yet: the drift-span rows will bind
 them at every corner, and over 20 mismatch samples at typical, once the tuning reference tracks
 temperature.
+
+Documents on temperature, the IREF pin and DONE
+-----------------------------------------------
+
+The README and datasheet left three things for you to guess, and a sensible guess in each can miss
+the 5%. They said the calibrated cutoff "still follows temperature as a constant tuning current
+gives it", without saying that the 5% holds only near the temperature of the start-up. They gave
+the 3 us hold without saying that every bench feeds IREF from an ideal current source with no
+capacitance on the pin. And they described DONE without saying that the tail bias moves and settles
+again when the comparator and divider switch off. The cause was the same in each: the benches
+calibrate and run at one temperature, drive IREF ideally and time nothing after DONE, and the
+documents said no more than the benches showed.
+
+The documents now say each, with figures from these runs:
+
+- Temperature: the drift bench on c8ab429 (above, "Drift span over temperature"), and
+  again on 7bc52f3 in the 1 MHz band at typical with the core extracted (``make drift
+  CORNER=typical BAND=1MHZ``): 1.22921 MHz at -40 C and 0.854163 MHz at 85 C on code 28, +22.9% and
+  -14.6%, 37.5 points over 125 C, about 0.3% per degree on average.
+- IREF: bias_op on 7bc52f3 at typical, slow and fast (``signoff sim -j 1 signoff/gemsaf.toml
+  bias_op --corner typical,slow,fast --samples 0``, bias schematic, 1 uA into the pin) puts the pin at
+  1.6148, 1.8169 and 1.4093 V. Charging C to that voltage at 1 uA takes about C x 1.8 V / 1 uA,
+  7.0 to 9.1 us for 5 pF, longer than the 5 us of the late-IREF sequence case, which needs more than
+  3.75 us of hold. That is arithmetic on these runs; no bench puts capacitance on IREF, so no
+  calibration with it was run.
+- DONE: the comparator takes its bias from nref, the line that the tuning DAC copies. An idd run at
+  typical in the 5 MHz band on 7bc52f3 (``signoff sim -j 1 signoff/gemsaf.toml idd --corner typical
+  --at temp=27 --samples 0``, code 24) was read by eye: the output common mode and the VDDA current
+  move after DONE and settle again before the end of the record. No time was measured from it, so the
+  documents give none.

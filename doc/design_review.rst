@@ -5,7 +5,7 @@ The plan of Gemsaf was reviewed before design work by reviewers who had no part 
 specification and the plan alone. They worked concrete cases through it and reported faults they could
 show. The plan was then fixed. A second reading of the fixed plan found five more cases (S1 to S5),
 and the first landings on transistors found seven more (L1 to L7). Once the filter was signed off, a
-review of it, tried as a new user would, found fourteen faults (F1 to F14, in their own section
+review of it, tried as a new user would, found fifteen faults (F1 to F15, in their own section
 below), and a run of it through the supply sequences of a microcontroller five more (P1 to P5). Each table keeps the finding, what was done, and the run or test that covers it. The filter
 core is now drawn and extracted (capacitance only), and every other block is its schematic. Figures
 in rows R1 to R10 and S1 to S4 that name no CI run were taken before the core was drawn, on its
@@ -334,6 +334,12 @@ of commit 91e1e4e on a clean clone (SIGNOFF PASS).
        shows what a 4 pF sampler behind a tgate and 500 Ohm does.
      - output_load at typical on 6d270d5: cutoff 442 kHz in track against 1.006 MHz, 4.45 dB of
        peaking, sampled error up to 63.4 mV of a 147 mV amplitude at 2.5 MHz sampling.
+   * - F15
+     - serious
+     - The documents omitted that the calibrated cutoff follows temperature, that IREF capacitance
+       delays start-up, and that the tail bias resettles after DONE.
+     - README and datasheet say each.
+     - drift on c8ab429 and 7bc52f3; bias_op on 7bc52f3.
 
 Power sequencing
 ----------------

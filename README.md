@@ -3,8 +3,8 @@
 Gemsaf is a self-calibrating, current-tuned third-order Butterworth lowpass filter on IHP SG13G2 for
 the anti-alias input of a microcontroller's ADC. One tuning current sets all three poles. After reset
 the IP nulls its own offset, and a successive-approximation search picks the 6-bit code of that
-current that puts the cutoff within 5% of 100 kHz, 500 kHz, 1 MHz or 5 MHz, as BAND[1:0] selects.
-Every figure below is taken on the code that this search finds.
+current that puts the cutoff within 5% of 100 kHz, 500 kHz, 1 MHz or 5 MHz, as BAND[1:0] selects,
+at the temperature of the start-up. Every figure below is taken on the code that this search finds.
 
 The core is a differential NMOS source follower with an embedded active inductor: two cross-coupled
 pairs and a grounded capacitor form a C-L-C ladder in one current-reused branch per side. The
@@ -78,7 +78,7 @@ runs of the same circuits (from 4.9e-6 to 3.0e-5 at fast in the CI runs of 3dfa4
 | VLOGIC | supply | 1.2 V ± 10% | logic supply |
 | INP, INN | in | common mode 0.9 VDDA | filter input |
 | OUTP, OUTN | out | 0.50 ± 0.03 pF per side, continuous; no sampling capacitor | filter output, common mode 0.73 to 1.91 V in the 1 MHz band |
-| IREF | in | 1 uA into the pin, from a source whose compliance ends at VDDA | reference current |
+| IREF | in | 1 uA into the pin, from a source whose compliance ends at VDDA; the holds below are shown with no capacitance on the pin | reference current |
 | CLK, RST_N, BAND[1:0] | in | VLOGIC | 16 MHz clock, reset, band |
 | DONE, CODE[5:0] | out | VLOGIC | calibration done and the code found |
 
@@ -102,9 +102,15 @@ doc/datasheet_exposure.rst lists every such device and the supply current of eac
 exposure`).
 
 Hold RST_N low for at least 3 us after the last of VDDA, VLOGIC and IREF is valid, so that the
-tuning DAC and the filter's common mode have settled before the offset trim starts. The logic starts
-the trim 20 clock cycles (1.25 us) after the release in the 1 MHz and 5 MHz bands, 76 cycles in the
-500 kHz band and 524 in the 100 kHz band. The startup bench runs the whole circuit from a 1 us supply
+tuning DAC and the filter's common mode have settled before the offset trim starts. That hold is
+shown with no capacitance on the IREF pin: every bench feeds IREF from an ideal current source.
+Capacitance on the IREF pin delays the start-up as a late IREF does, because the 1 uA first charges
+it to the pin's working voltage, about C x 1.8 V / 1 uA (the pin sits at 1.61, 1.82 and 1.41 V at
+typical, slow and fast; bias_op on commit 7bc52f3, bias schematic). With 5 pF on the pin that is 7
+to 9 us, longer than the late IREF of the table below, so the 3 us hold is too short and the
+calibration runs while the bias still settles, which no run of this IP has shown to meet its 5%.
+The logic starts the trim 20 clock cycles (1.25 us) after the release in the 1 MHz and 5 MHz bands,
+76 cycles in the 500 kHz band and 524 in the 100 kHz band. The startup bench runs the whole circuit from a 1 us supply
 ramp with the logic in reset and takes the time until the tail current and the output common mode
 stay within 1% of their final values. Less the band's window, that is the hold the band needs, and
 it is longest in the 1 MHz band at the slow corner: 2.15 us, and 2.06 to 2.23 us over 20 mismatch
@@ -131,6 +137,17 @@ Bring IREF up with VDDA: without tail current the output common mode drifts up, 
 needs more than 3 us of hold. That row stays open in `signoff/pending` until the on-chip reference
 feeds the tail. With VLOGIC missing every level shifter rests low, so no switch, code bit or
 comparator enable is on. BAND must not change between reset release and DONE.
+
+The search sets the code at the temperature of the start-up, and the tuning current is constant, so
+the calibrated cutoff then follows temperature: on the code found at 27 C the 1 MHz band's cutoff
+lies +22.9% at -40 C and -14.6% at 85 C, about 0.3% per degree on average (drift bench, typical,
+core extracted, commit c8ab429; doc/design_notes.rst, "Drift span over temperature"). Reset the IP to
+calibrate again when the temperature has moved since the last calibration.
+
+When DONE rises the comparator, which takes its bias from the reference line that the tuning DAC
+copies, and the divider switch off, and the filter input returns to INP and INN. This moves the tail
+bias, which then settles again; let it settle before you use the output. No bench of this IP times
+that settling.
 
 | BAND[1:0] | Band | Cycles to DONE |
 |---|---|---|
@@ -250,5 +267,5 @@ two cells of the fourth-order variant, in_buffer and core4, which are not built 
 
 circuits/ptat.sp, a reference current proportional to absolute temperature, is built and shown by
 its own block benches (ptat_dc and ptat_start, doc/design_notes.rst, "PTAT core, first cut"), but
-the top level does not use it yet: the tuning DAC still takes IREF, so the calibrated cutoff still
-follows temperature as a constant tuning current gives it.
+the top level does not use it yet: the tuning DAC still takes IREF, so the calibrated cutoff moves
+with temperature after the search (Using the IP).
