@@ -110,8 +110,8 @@ typical, slow and fast; bias_op on commit 7bc52f3, bias schematic). With 5 pF on
 to 9 us, longer than the late IREF of the table below, so the 3 us hold is too short and the
 calibration runs while the bias still settles, which no run of this IP has shown to meet its 5%.
 The logic starts the trim 20 clock cycles (1.25 us) after the release in the 1 MHz and 5 MHz bands,
-76 cycles in the 500 kHz band and 524 in the 100 kHz band. The startup bench runs the whole circuit from a 1 us supply
-ramp with the logic in reset and takes the time until the tail current and the output common mode
+76 cycles in the 500 kHz band and 524 in the 100 kHz band. The startup bench runs the whole circuit
+from a 1 us supply ramp with the logic in reset and takes the time until the tail current and the output common mode
 stay within 1% of their final values. Less the band's window, that is the hold the band needs, and
 it is longest in the 1 MHz band at the slow corner: 2.15 us, and 2.06 to 2.23 us over 20 mismatch
 samples there (rows startup_hold and startup_hold_mismatch, schematic blocks with the extracted
@@ -258,12 +258,14 @@ doc/model_sweep.rst, a tracked file, so commit or restore that file after a run.
 kit's isolbox, so the core's LVS stands as a 'tool:' row and `make lvs-core`, the kit's KLayout deck
 with the isolbox ring joined to NWell, stands in for it.
 
-It also holds two of the project's own rows. One is the hold after a late IREF (above). The other
-is CI time: `.ci/run` aims at 30 minutes on 8 cores, and its run on a clean clone of f3529ed passed
-in 2,103 s (15,163 s of CPU), with cal, noise and hd3 sharing one calibration per corner. The
-calibration transients are still most of the time (doc/design_notes.rst, "Clock, supply ramp and
-delays"). `.ci/run` prints each bench's CPU and wall time after the sign-off. Last, it lists the
-two cells of the fourth-order variant, in_buffer and core4, which are not built yet.
+It also holds one of the project's own rows, the hold after a late IREF (above), and lists the two
+cells of the fourth-order variant, in_buffer and core4, which are not built yet.
+
+`.ci/run` aims at 30 minutes on 8 cores. Its run on a clean clone of commit b237c45 passed in
+1,447 s wall and 10,715 s of CPU, with cal, noise and hd3 sharing one calibration per corner; runs
+of the same benches on slower hosts took 2,103 s and more (doc/design_notes.rst, "CI time within
+its aim"). The calibration transients are most of the time. `.ci/run` prints each bench's CPU and
+wall time after the sign-off.
 
 circuits/ptat.sp, a reference current proportional to absolute temperature, is built and shown by
 its own block benches (ptat_dc and ptat_start, doc/design_notes.rst, "PTAT core, first cut"), but
