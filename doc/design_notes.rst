@@ -1142,7 +1142,9 @@ bench runs and the same verdicts (gemsaf.toml open only on sequence_hold_iref, 4
 caught, 513 tests). No bench, deck or circuit changed between f3529ed and b237c45, only documents
 and signoff/pending, yet the benches took 9,984 s of CPU against 14,192 s (cal 3,944 s against
 5,821 s, the 20 mismatch samples 1,080 s), so the host was faster, by about 30%. On a host as
-slow as that of f3529ed the same benches would still take about 2,100 s. The row ci:wall_time is
+slow as that of f3529ed the same benches would still take about 2,100 s. The next run, on a clean
+clone of 5fb024d with the locked limits beside it (lock compared and passed) and an empty HOME,
+passed in 1,566 s wall and 11,331 s of CPU with the same verdicts. The row ci:wall_time is
 out of signoff/pending, because nothing fails under it on the latest run; ``.ci/run`` still prints its
 wall and CPU time and each bench's, so a slower host shows at once.
 
